@@ -1,0 +1,100 @@
+"""Figures of the project's benches, from the tables their decks write into the run folder."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from reveille import butterfly, patterns, reads, schedule
+from reveille.waveform import MeasureError, load
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so there is no run to read")
+    return pathlib.Path(folder)
+
+
+def supply():
+    try:
+        value = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is missing or not a number") from None
+    return value
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def schedule_reads(cycles):
+    found = []
+    previous = 0
+    for n, cycle in enumerate(cycles):
+        if not cycle.write:
+            found.append(reads.Read(schedule.edge_time(n), cycle.data, previous))
+            previous = cycle.data
+    return found
+
+
+def access_run(table, cycles, with_access):
+    signals = load(run_folder() / table, required=["time", "v(clk)"] + [f"v(q{i})" for i in range(4)])
+    verdict = reads.judge_reads(signals, schedule_reads(cycles), supply(), schedule.PERIOD)
+    print_figure("bits_correct", verdict.bits_correct)
+    if with_access:
+        for access in verdict.access:
+            print_figure("access_ns", access * 1e9)
+    if with_access and verdict.errors:
+        raise MeasureError("; ".join(verdict.errors))
+
+
+def checkerboard():
+    access_run("checkerboard.txt", patterns.checkerboard_cycles(), with_access=True)
+
+
+def address():
+    access_run("address.txt", patterns.address_cycles(), with_access=False)
+
+
+def margins():
+    folder = run_folder()
+    read = load(folder / "margins_read.txt", required=["v(x)", "v(q)", "v(qb)"])
+    rsnm = butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"])
+    write = load(folder / "margins_write.txt", required=["v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"])
+    sweeps = []
+    levels = np.unique(np.round(write["v(dl)"], 6))
+    for level in levels:
+        pick = np.abs(write["v(dl)"] - level) < 1e-6
+        # the lowest bit-line voltage of the sweep, so the pass gate's drop never flatters the margin
+        sweeps.append((float(write["v(bl)"][pick].min()), write["v(x)"][pick], write["v(q)"][pick],
+                       write["v(qb)"][pick]))
+    margin = butterfly.write_margin(sweeps, supply())
+    print_figure("rsnm_mv", rsnm * 1e3)
+    print_figure("wm_mv", margin * 1e3)
+
+
+def hold():
+    read = load(run_folder() / "hold.txt", required=["v(x)", "v(q)", "v(qb)"])
+    print_figure("snm_mv", butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"]) * 1e3)
+
+
+COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    args = parser.parse_args(argv)
+    try:
+        COMMANDS[args.bench]()
+    except MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

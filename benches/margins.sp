@@ -63,7 +63,9 @@ alter vpre dc = $&supply
 alter vsel dc = $&supply
 alter vselb dc = 0
 let half = supply / 2
-dc vsweep 0 $&supply 0.01 vdl 0 $&half $&step
+let coarse = 0.02
+let level = 0.01
+dc vsweep 0 $&supply $&coarse vdl 0 $&half $&level
 wrdata margins_write.txt v(x) v(q) v(qb) v(bl) v(dl)
 .endc
 .end

@@ -1,4 +1,4 @@
-power_control wake, drop and retention bench
+power_control wake from retention, header drop and leakage
 
 .csparam vdd_cs = {vdd}
 
@@ -6,24 +6,43 @@ power_control wake, drop and retention bench
 VVDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}
 
-* pd drive, PD high, falling at 2 ns, rising at 20 ns, falling at 32 ns
-VPDIN PDIN 0 pwl(0 0 1.95n 0 2.03n {vdd} 19.95n {vdd} 20.03n 0 31.95n 0 32.03n {vdd})
+* pd drive, high from the start, falling at 2 ns and rising at 14 ns
+VPDIN PDIN 0 pwl(0 0 1.96n 0 2.04n {vdd} 13.96n {vdd} 14.04n 0)
 XPDDRV PDIN PD VDRV 0 inverter_x1
 
 XDUT VDD VDDP PD HOLD 0 power_control
 
 * periphery load
-* estimated load
-CLOAD_PERIPHERY VDDP 0 1.2p
-* idle periphery stand-in, 90 uA at 1.8 V, so VDDP decays while PD is high
-RLOAD_PERIPHERY VDDP 0 20k
-* 5 mA step for the header drop
-ILOAD_STEP VDDP 0 pwl(0 0 12n 0 12.2n 5m 16n 5m 16.2n 0)
-* estimated load
-CLOAD_HOLD HOLD 0 80f
+* estimated periphery capacitance
+CLOAD_VDDP VDDP 0 1.2p
+* stand-in for the periphery's switching current, 5 mA at full VDDP
+RLOAD_VDDP VDDP 0 {vdd/5m}
 .ic v(VDDP)=0
 
-* retention copy with PD high and VDDP at 0 V
+* hold load, sixteen row clamps and the replica's
+XHOLD_LOAD0 VDDP WL_LOAD0 HOLD VDDP 0 wl_driver
+XHOLD_LOAD1 VDDP WL_LOAD1 HOLD VDDP 0 wl_driver
+XHOLD_LOAD2 VDDP WL_LOAD2 HOLD VDDP 0 wl_driver
+XHOLD_LOAD3 VDDP WL_LOAD3 HOLD VDDP 0 wl_driver
+XHOLD_LOAD4 VDDP WL_LOAD4 HOLD VDDP 0 wl_driver
+XHOLD_LOAD5 VDDP WL_LOAD5 HOLD VDDP 0 wl_driver
+XHOLD_LOAD6 VDDP WL_LOAD6 HOLD VDDP 0 wl_driver
+XHOLD_LOAD7 VDDP WL_LOAD7 HOLD VDDP 0 wl_driver
+XHOLD_LOAD8 VDDP WL_LOAD8 HOLD VDDP 0 wl_driver
+XHOLD_LOAD9 VDDP WL_LOAD9 HOLD VDDP 0 wl_driver
+XHOLD_LOAD10 VDDP WL_LOAD10 HOLD VDDP 0 wl_driver
+XHOLD_LOAD11 VDDP WL_LOAD11 HOLD VDDP 0 wl_driver
+XHOLD_LOAD12 VDDP WL_LOAD12 HOLD VDDP 0 wl_driver
+XHOLD_LOAD13 VDDP WL_LOAD13 HOLD VDDP 0 wl_driver
+XHOLD_LOAD14 VDDP WL_LOAD14 HOLD VDDP 0 wl_driver
+XHOLD_LOAD15 VDDP WL_LOAD15 HOLD VDDP 0 wl_driver
+XHOLD_LOAD16 VDDP WL_LOAD16 HOLD VDDP 0 wl_driver
+* estimated load of the control resets on HOLD
+CLOAD_HOLD HOLD 0 40f
+* estimated wire load
+CWIRE_HOLD HOLD 0 30f
+
+* retention copy, PD held high and VDDP at 0 V
 VVDD_RET VDD_RET 0 {vdd}
 VPDIN_RET PDIN_RET 0 0
 XPDDRV_RET PDIN_RET PD_RET VDRV 0 inverter_x1
@@ -33,67 +52,83 @@ VVDDP_RET VDDP_RET 0 0
 CLOAD_HOLD_RET HOLD_RET 0 80f
 
 .control
-save v(VDD) v(VDDP) v(PD) v(HOLD) v(xdut.ready) i(VVDD) i(VVDD_RET)
-tran 5p 44n
+save v(VDDP) v(PD) v(HOLD) v(xdut.ready) i(VVDD) i(VVDD_RET)
+tran 10p 20n
 let half = vdd_cs/2
 let ready_level = 0.9*vdd_cs
 
-* first wake
+* wake
+let t_pd_fall = -1
+let t_vddp_ready = -1
+let t_hold_low = -1
+let t_detect = -1
 meas tran t_pd_fall when v(PD)=half fall=1
 meas tran t_vddp_ready when v(VDDP)=ready_level rise=1
 meas tran t_hold_low when v(HOLD)=half fall=1
 meas tran t_detect when v(xdut.ready)=half rise=1
+meas tran inrush_min min i(VVDD) from=2n to=10n
+let hold_floor = -1
+let vddp_detect = -1
+meas tran hold_floor min v(HOLD) from=0 to=2n
 meas tran vddp_detect find v(VDDP) at=t_detect
 
-* header drop
-meas tran vddp_loaded find v(VDDP) at=15.8n
-meas tran iheader_loaded find i(VVDD) at=15.8n
+* header drop with the load settled
+let vddp_loaded = -1
+let iheader_loaded = 1
+meas tran vddp_loaded avg v(VDDP) from=12n to=13.5n
+meas tran iheader_loaded avg i(VVDD) from=12n to=13.5n
 
-* sleep and second wake
+* sleep
+let t_pd_rise = -1
+let t_hold_rise = -1
 meas tran t_pd_rise when v(PD)=half rise=1
 meas tran t_hold_rise when v(HOLD)=half rise=1
-meas tran t_pd_fall2 when v(PD)=half fall=2
-meas tran vddp_at_rewake find v(VDDP) at=t_pd_fall2
-meas tran t_hold_low2 when v(HOLD)=half fall=2
-meas tran t_detect2 when v(xdut.ready)=half rise=2
 
-* retention
-meas tran iret avg i(VVDD_RET) from=36n to=44n
+* retention leakage
+let iretention = 1
+meas tran iretention avg i(VVDD_RET) from=10n to=20n
 
-* figures
+* figures, each printed only when the measures behind it are sane
 if (t_pd_fall > 1.9n) & (t_vddp_ready > t_pd_fall)
   let vddp_ready_ns = (t_vddp_ready - t_pd_fall)*1e9
-else
-  let vddp_ready_ns = 999
+  print vddp_ready_ns
 end
-if (t_hold_low > t_pd_fall) & (t_pd_fall > 1.9n)
+if (t_pd_fall > 1.9n) & (t_detect > t_pd_fall)
+  let detect_ns = (t_detect - t_pd_fall)*1e9
+  print detect_ns
+end
+if (t_detect > t_pd_fall) & (vddp_detect > 0)
+  let vddp_at_detect_v = vddp_detect
+  print vddp_at_detect_v
+end
+if hold_floor > -0.5
+  let hold_floor_v = hold_floor
+  print hold_floor_v
+end
+if (t_pd_fall > 1.9n) & (t_hold_low > t_pd_fall)
   let hold_low_ns = (t_hold_low - t_pd_fall)*1e9
-else
-  let hold_low_ns = 999
+  print hold_low_ns
 end
-if (t_pd_fall2 > 31n) & (t_hold_low2 > t_pd_fall2)
-  let hold_low_rewake_ns = (t_hold_low2 - t_pd_fall2)*1e9
-else
-  let hold_low_rewake_ns = 999
+if (t_detect > t_pd_fall) & (t_hold_low > t_pd_fall)
+  let hold_after_detect_ns = (t_hold_low - t_detect)*1e9
+  print hold_after_detect_ns
 end
-if (t_pd_rise > 19n) & (t_hold_rise > t_pd_rise)
+if (t_pd_rise > 13.9n) & (t_hold_rise > t_pd_rise)
   let hold_rise_ps = (t_hold_rise - t_pd_rise)*1e12
-else
-  let hold_rise_ps = 99999
+  print hold_rise_ps
 end
-let header_drop_mv = 99999
 if (iheader_loaded < -4m) & (vddp_loaded > 0.5*vdd_cs)
-  let header_drop_mv = (vdd_cs - vddp_loaded)*1e3*5m/(-iheader_loaded)
+  let drop_mv = (vdd_cs - vddp_loaded)*1e3*5m/(-iheader_loaded)
+  let load_ma = -iheader_loaded*1e3
+  print drop_mv load_ma
 end
-let iheader_loaded_ma = -iheader_loaded*1e3
-let detector_threshold_v = vddp_detect
-let hold_released_early = 1
-if (t_detect > t_pd_fall) & (t_hold_low > t_detect) & (t_detect2 > t_pd_fall2) & (t_hold_low2 > t_detect2)
-  let hold_released_early = 0
+if inrush_min < 0
+  let inrush_ma = -inrush_min*1e3
+  print inrush_ma
 end
-let iheader_na = -iret*1e9
-
-print vddp_ready_ns hold_low_ns hold_low_rewake_ns hold_rise_ps header_drop_mv iheader_loaded_ma
-print detector_threshold_v vddp_at_rewake hold_released_early iheader_na
+if (iretention < 0) & (iretention > -1m)
+  let header_leak_na = -iretention*1e9
+  print header_leak_na
+end
 .endc
 .end

@@ -1,78 +1,100 @@
-row decoder: every address with WLEN low and high, then the clamp through a VDDP ramp
+row decoder: every address with WLEN low and high, every address under HOLD, then the clamp through a VDDP ramp
 
-.include ../circuits/bitcell.spice
 .include ../circuits/row_decoder.spice
 
-.param tsettle=2n tph=2n taddress=0.5n tedge=60p
-.param tend={tsettle+32*tph}
-.param tstop={tend+10n}
+.param tsettle=1n tph=1.2n taddress=0.3n tedge=60p
+.param thold_start={tsettle+32*tph+1.5n}
+.param thold_step=0.5n
+.param tramp={thold_start+16*thold_step}
+.param tstop={tramp+7n}
 
-* sixteen cells on one word line, alternate cells storing 0 and 1
-.subckt word_line_cells WL BL BLB VDDA VSS
-XCELL0 BL BLB WL VDDA VSS bitcell
-XCELL1 BL BLB WL VDDA VSS bitcell
-XCELL2 BL BLB WL VDDA VSS bitcell
-XCELL3 BL BLB WL VDDA VSS bitcell
-XCELL4 BL BLB WL VDDA VSS bitcell
-XCELL5 BL BLB WL VDDA VSS bitcell
-XCELL6 BL BLB WL VDDA VSS bitcell
-XCELL7 BL BLB WL VDDA VSS bitcell
-XCELL8 BL BLB WL VDDA VSS bitcell
-XCELL9 BL BLB WL VDDA VSS bitcell
-XCELL10 BL BLB WL VDDA VSS bitcell
-XCELL11 BL BLB WL VDDA VSS bitcell
-XCELL12 BL BLB WL VDDA VSS bitcell
-XCELL13 BL BLB WL VDDA VSS bitcell
-XCELL14 BL BLB WL VDDA VSS bitcell
-XCELL15 BL BLB WL VDDA VSS bitcell
-.ic v(xcell0.q)=0 v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell3.qb)=0 v(xcell4.q)=0 v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell7.qb)=0 v(xcell8.q)=0 v(xcell9.qb)=0 v(xcell10.q)=0 v(xcell11.qb)=0 v(xcell12.q)=0 v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell15.qb)=0
-.ends word_line_cells
+* Each line carries the two access gates of sixteen cells as bare access devices sized as in
+* bitcell_half, one side of each cell at 0 V and the other at VDD. Whole cells load the line the
+* same way but make the bench several times slower.
+.subckt cell_access_gates WL BIT VSS
+XLOW0 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW1 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW2 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW3 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW4 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW5 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW6 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW7 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW8 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW9 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW10 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW11 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW12 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW13 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW14 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLOW15 BIT WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH0 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH1 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH2 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH3 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH4 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH5 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH6 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH7 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH8 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH9 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH10 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH11 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH12 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH13 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH14 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XHIGH15 BIT WL BIT VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends cell_access_gates
 
 * supplies
 VVDD vdd 0 {vdd}
-VVDDP vddp_source 0 pwl(0 {vdd} {tend+1n} {vdd} {tend+1.5n} 0 {tend+3n} 0 {tend+8n} {vdd})
+VVDDP vddp_source 0 pwl(0 {vdd} {tramp} {vdd} {tramp+0.5n} 0 {tramp+1n} 0 {tramp+6n} {vdd})
 RVDDP vddp_source vddp 1
 VBL bl 0 {vdd}
-VBLB blb 0 {vdd}
 
-* address bits through inverters, address r applied at tsettle+2*r*tph+taddress
-VRA0 ra0_in 0 pulse({vdd} 0 {tsettle+taddress+2*tph} {tedge} {tedge} {2*tph-tedge} {4*tph} 8)
+* Address r is applied at tsettle+2*r*tph+taddress in the first pass and at
+* thold_start+r*thold_step in the HOLD pass, each bit through an inverter on the bench rail.
+VRA0 ra0_first 0 pulse({vdd} 0 {tsettle+taddress+2*tph} {tedge} {tedge} {2*tph-tedge} {4*tph} 8)
+VRA0_HOLD ra0_in ra0_first pulse(0 {-vdd} {thold_start+thold_step} {tedge} {tedge} {thold_step-tedge} {2*thold_step} 8)
 XDRIVE_RA0 ra0_in ra0 vdd 0 inverter_x1
-VRA1 ra1_in 0 pulse({vdd} 0 {tsettle+taddress+4*tph} {tedge} {tedge} {4*tph-tedge} {8*tph} 4)
+VRA1 ra1_first 0 pulse({vdd} 0 {tsettle+taddress+4*tph} {tedge} {tedge} {4*tph-tedge} {8*tph} 4)
+VRA1_HOLD ra1_in ra1_first pulse(0 {-vdd} {thold_start+2*thold_step} {tedge} {tedge} {2*thold_step-tedge} {4*thold_step} 4)
 XDRIVE_RA1 ra1_in ra1 vdd 0 inverter_x1
-VRA2 ra2_in 0 pulse({vdd} 0 {tsettle+taddress+8*tph} {tedge} {tedge} {8*tph-tedge} {16*tph} 2)
+VRA2 ra2_first 0 pulse({vdd} 0 {tsettle+taddress+8*tph} {tedge} {tedge} {8*tph-tedge} {16*tph} 2)
+VRA2_HOLD ra2_in ra2_first pulse(0 {-vdd} {thold_start+4*thold_step} {tedge} {tedge} {4*thold_step-tedge} {8*thold_step} 2)
 XDRIVE_RA2 ra2_in ra2 vdd 0 inverter_x1
-VRA3 ra3_in 0 pulse({vdd} 0 {tsettle+taddress+16*tph} {tedge} {tedge} {16*tph-tedge} {32*tph} 1)
+VRA3 ra3_first 0 pulse({vdd} 0 {tsettle+taddress+16*tph} {tedge} {tedge} {16*tph-tedge} {32*tph} 1)
+VRA3_HOLD ra3_in ra3_first pulse(0 {-vdd} {thold_start+8*thold_step} {tedge} {tedge} {8*thold_step-tedge} {16*thold_step} 1)
 XDRIVE_RA3 ra3_in ra3 vdd 0 inverter_x1
 
-* WLEN high in the second phase of each address, and again in the clamp step
+* WLEN high in the second phase of each address, then high from the HOLD pass on
 VWLEN wlen_pulse 0 pulse({vdd} 0 {tsettle+tph} {tedge} {tedge} {tph-tedge} {2*tph} 16)
-VWLEN_HOLD wlen_in wlen_pulse pwl(0 0 {tend+2n} 0 {tend+2n+tedge} {-vdd})
+VWLEN_HOLD wlen_in wlen_pulse pwl(0 0 {thold_start-0.5n} 0 {thold_start-0.5n+tedge} {-vdd})
 XDRIVE_WLEN wlen_in wlen vdd 0 inverter_x1
 
-* HOLD from the always-on rail, high for the clamp step only
-VHOLD hold_in 0 pwl(0 {vdd} {tend+0.5n} {vdd} {tend+0.5n+tedge} 0)
+* HOLD from the always-on rail, rising 1 ns before WLEN does
+VHOLD hold_in 0 pwl(0 {vdd} {thold_start-1.5n} {vdd} {thold_start-1.5n+tedge} 0)
 XDRIVE_HOLD hold_in hold vdd 0 inverter_x4
 
 XDECODER ra0 ra1 ra2 ra3 wlen hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 
 * word-line loads
-XCELLS0 wl0 bl blb vdd 0 word_line_cells
-XCELLS1 wl1 bl blb vdd 0 word_line_cells
-XCELLS2 wl2 bl blb vdd 0 word_line_cells
-XCELLS3 wl3 bl blb vdd 0 word_line_cells
-XCELLS4 wl4 bl blb vdd 0 word_line_cells
-XCELLS5 wl5 bl blb vdd 0 word_line_cells
-XCELLS6 wl6 bl blb vdd 0 word_line_cells
-XCELLS7 wl7 bl blb vdd 0 word_line_cells
-XCELLS8 wl8 bl blb vdd 0 word_line_cells
-XCELLS9 wl9 bl blb vdd 0 word_line_cells
-XCELLS10 wl10 bl blb vdd 0 word_line_cells
-XCELLS11 wl11 bl blb vdd 0 word_line_cells
-XCELLS12 wl12 bl blb vdd 0 word_line_cells
-XCELLS13 wl13 bl blb vdd 0 word_line_cells
-XCELLS14 wl14 bl blb vdd 0 word_line_cells
-XCELLS15 wl15 bl blb vdd 0 word_line_cells
+XCELLS0 wl0 bl 0 cell_access_gates
+XCELLS1 wl1 bl 0 cell_access_gates
+XCELLS2 wl2 bl 0 cell_access_gates
+XCELLS3 wl3 bl 0 cell_access_gates
+XCELLS4 wl4 bl 0 cell_access_gates
+XCELLS5 wl5 bl 0 cell_access_gates
+XCELLS6 wl6 bl 0 cell_access_gates
+XCELLS7 wl7 bl 0 cell_access_gates
+XCELLS8 wl8 bl 0 cell_access_gates
+XCELLS9 wl9 bl 0 cell_access_gates
+XCELLS10 wl10 bl 0 cell_access_gates
+XCELLS11 wl11 bl 0 cell_access_gates
+XCELLS12 wl12 bl 0 cell_access_gates
+XCELLS13 wl13 bl 0 cell_access_gates
+XCELLS14 wl14 bl 0 cell_access_gates
+XCELLS15 wl15 bl 0 cell_access_gates
 * estimated wire load
 CWIRE_WL0 wl0 0 4.8f
 * estimated wire load
@@ -109,45 +131,49 @@ CWIRE_WL15 wl15 0 4.8f
 .csparam vdd_cs={vdd}
 .csparam tsettle_cs={tsettle}
 .csparam tph_cs={tph}
-.csparam tend_cs={tend}
+.csparam thold_start_cs={thold_start}
+.csparam thold_step_cs={thold_step}
+.csparam tramp_cs={tramp}
 .csparam tstop_cs={tstop}
 
 .control
 save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 5p $&tstop_cs
+tran 10p $&tstop_cs
 
 let high_level = 0.9*vdd_cs
 let low_level = 0.1*vdd_cs
 let half_level = 0.5*vdd_cs
 let wrong = 0
-let unjudged = 0
-let timed = 0
-let worst = 0
+let judged = 0
 
-* judge every line at the end of each step
+* first pass, the selected line must stay high late in its WLEN phase and every other line low
+* from mid-phase, which is after the address change and after the previous line has fallen
 let step = 0
 repeat 32
   let address = floor(step/2)
   let enabled = step - 2*address
-  let check_time = tsettle_cs + (step+1)*tph_cs - 50p
+  let phase_start = tsettle_cs + step*tph_cs
+  let window_start = phase_start + 0.5*tph_cs
+  let late_start = phase_start + 0.75*tph_cs
+  let window_end = phase_start + tph_cs - 50p
   let line = 0
   foreach name wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-    let level = -1
-    meas tran level find v($name) at=$&check_time
-    if level < 0
-      let unjudged = unjudged + 1
-    end
-    let selected = 0
-    if line = address
-      let selected = enabled
-    end
-    if selected = 1
-      if level < high_level
-        let wrong = wrong + 1
+    let level = -100
+    if (line = address) & (enabled = 1)
+      meas tran level min v($name) from=$&late_start to=$&window_end
+      if level > -50
+        let judged = judged + 1
+        if level < high_level
+          let wrong = wrong + 1
+        end
       end
     else
-      if level > low_level
-        let wrong = wrong + 1
+      meas tran level max v($name) from=$&window_start to=$&window_end
+      if level > -50
+        let judged = judged + 1
+        if level > low_level
+          let wrong = wrong + 1
+        end
       end
     end
     let line = line + 1
@@ -155,59 +181,76 @@ repeat 32
   let step = step + 1
 end
 
-* delay of each selected line, timed only where it was low before and high after
+* HOLD pass, WLEN high, every line low at every address
 let address = 0
-foreach name wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-  let before = tsettle_cs + (2*address+1)*tph_cs - 50p
-  let after = tsettle_cs + (2*address+2)*tph_cs - 50p
-  let start_level = -1
-  let end_level = -1
-  meas tran start_level find v($name) at=$&before
-  meas tran end_level find v($name) at=$&after
-  if start_level >= 0
-    if start_level < low_level
-      if end_level > high_level
-        let delay = -1
-        meas tran delay trig v(wlen) val=$&half_level td=$&before rise=1 targ v($name) val=$&half_level td=$&before rise=1
-        if delay > 0
-          let timed = timed + 1
-          if delay > worst
-            let worst = delay
-          end
-        end
+repeat 16
+  let window_start = thold_start_cs + address*thold_step_cs
+  let window_end = window_start + thold_step_cs
+  if address = 0
+    let window_start = window_start - 0.5n
+  end
+  foreach name wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+    let level = -100
+    meas tran level max v($name) from=$&window_start to=$&window_end
+    if level > -50
+      let judged = judged + 1
+      if level > low_level
+        let wrong = wrong + 1
       end
     end
   end
   let address = address + 1
 end
 
-* highest word line while HOLD is high and VDDP ramps
-let hold_from = tend_cs + 1n
-let clamp_worst = -1
-let clamp_lines = 0
+* Every pair that could not be judged counts as wrong.
+let wrong_lines = wrong + 768 - judged
+print wrong_lines
+
+* WLEN to word line delay and word-line fall time of each selected line
+let worst_delay = 0
+let worst_fall = 0
+let timed = 0
+let address = 0
 foreach name wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-  let peak = -1
-  meas tran peak max v($name) from=$&hold_from to=$&tstop_cs
-  if peak > -1
-    let clamp_lines = clamp_lines + 1
-    if peak > clamp_worst
-      let clamp_worst = peak
+  let rise_from = tsettle_cs + (2*address+1)*tph_cs - 50p
+  let fall_from = rise_from + tph_cs
+  let delay = -1
+  let fall = -1
+  meas tran delay trig v(wlen) val=$&half_level td=$&rise_from rise=1 targ v($name) val=$&half_level td=$&rise_from rise=1
+  meas tran fall trig v($name) val=$&high_level td=$&fall_from fall=1 targ v($name) val=$&low_level td=$&fall_from fall=1
+  if (delay > 0) & (delay < tph_cs) & (fall > 0) & (fall < tph_cs)
+    let timed = timed + 1
+    if delay > worst_delay
+      let worst_delay = delay
+    end
+    if fall > worst_fall
+      let worst_fall = fall
     end
   end
+  let address = address + 1
+end
+if timed = 16
+  let wl_delay_ps = worst_delay*1e12
+  let wl_fall_ps = worst_fall*1e12
+  print wl_delay_ps wl_fall_ps
 end
 
-* a step that could not be judged counts as a large error
-if unjudged > 0
-  let wrong = 1000
-end
-echo "wrong_lines = $&wrong"
-if timed = 16
-  let wl_delay = worst*1e12
-  echo "wl_delay_ps = $&wl_delay"
+* highest word line while HOLD is high and VDDP falls and ramps back
+let clamp_worst = -100
+let clamp_lines = 0
+foreach name wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+  let peak = -100
+  meas tran peak max v($name) from=$&tramp_cs to=$&tstop_cs
+  if peak > -50
+    let clamp_lines = clamp_lines + 1
+  end
+  if peak > clamp_worst
+    let clamp_worst = peak
+  end
 end
 if clamp_lines = 16
-  let hold_clamp = clamp_worst*1000
-  echo "hold_clamp_mv = $&hold_clamp"
+  let hold_clamp_mv = clamp_worst*1000
+  print hold_clamp_mv
 end
 .endc
 

@@ -20,18 +20,20 @@ XCYCLE2 CYCLE_B WLEN VDDP VSS inverter_x4
 
 * late copy of the cycle
 * six stages outlast the fall of the slowest word line, so precharge and the latches wait for it
-XLATE1 WLEN LATE1 VDDP VSS inverter_x1
+XLATE1 CYCLE_B LATE1 VDDP VSS inverter_x1
 XLATE2 LATE1 LATE2 VDDP VSS inverter_x1
 XLATE3 LATE2 LATE3 VDDP VSS inverter_x1
 XLATE4 LATE3 LATE4 VDDP VSS inverter_x1
 XLATE5 LATE4 LATE5 VDDP VSS inverter_x1
-XLATE6 LATE5 CYCLE_LATE VDDP VSS inverter_x1
-XIDLE WLEN CYCLE_LATE IDLE VDDP VSS nor2_x1
+XLATE6 LATE5 CYCLE_LATE_B VDDP VSS inverter_x1
+XBUSY CYCLE_B CYCLE_LATE_B BUSY VDDP VSS nand2_x1
+XIDLE BUSY IDLE VDDP VSS inverter_x1
 
 * precharge off while busy, on in hold
-XPRE1 IDLE HOLD PRE_B_RAW VDDP VSS nor2_x1
-XPRE2 PRE_B_RAW PRE_N VDDP VSS inverter_x4
-XPRE3 PRE_N PRE_B VDDP VSS inverter_x16
+* PRE_B is taken from the cycle's first gate, two stages ahead of the word line, so the
+* precharge devices are off before any word line rises
+XPRE1 BUSY HOLD_B PRE_N VDDP VSS nand2_x1
+XPRE2 PRE_N PRE_B VDDP VSS inverter_x4
 
 * latch window
 * the latches stay shut after CLK falls until the word line is off, so a write cannot take the next data

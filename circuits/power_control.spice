@@ -12,55 +12,15 @@ XHGP HG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 ad=2.32 as=2.32 pd=16.5
 * weak pull-down ramps the header gate over about 1 ns to hold the inrush near 20 mA
 XHGN HG PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* header, 48 x 10 um at 0.18 long: about 40 mV drop at 5 mA at tt and 65 nA leakage at ff, 85 C
-XH00 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH01 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH02 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH03 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH04 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH05 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH06 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH07 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH08 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH09 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH10 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH11 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH12 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH13 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH14 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH15 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH16 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH17 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH18 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH19 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH20 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH21 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH22 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH23 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH24 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH25 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH26 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH27 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH28 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH29 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH30 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH31 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH32 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH33 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH34 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH35 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH36 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH37 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH38 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH39 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH40 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH41 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH42 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH43 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH44 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH45 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH46 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH47 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* header, 8 x 60 um at 0.18 long: about 40 mV drop at 5 mA at tt and 70 nA leakage at ff, 85 C
+XH0 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH1 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH2 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH3 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH4 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH5 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH6 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XH7 VDDP HG VDD VDD sky130_fd_pr__pfet_01v8 w=60.0 l=0.18 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * vddp detector
 * The detector trips near 0.75 VDD, so HOLD is released only once the periphery's

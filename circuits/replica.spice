@@ -53,9 +53,9 @@ CWIRE_RWL RWL VSS 4.8f
 
 * replica bit-line precharge
 XPRECHARGE RBL RBLB PRE_B VDDP precharge
-* estimated wire load
-CWIRE_RBL RBL VSS BITLINE_WIRE
-CWIRE_RBLB RBLB VSS BITLINE_WIRE
+* estimated wire loads, equal to a column's bit lines
+CWIRE_RBL RBL VSS 5.1f
+CWIRE_RBLB RBLB VSS 5.1f
 
 * dummy mux leg and data line give RBL the selected bit line's load
 XMUXON RBL RBLB RDL RDLB VDDP VSS VDDP VSS mux_leg
@@ -64,9 +64,9 @@ XMUXOFF2 VDDP VDDP RDL RDLB VSS VDDP VDDP VSS mux_leg
 XMUXOFF3 VDDP VDDP RDL RDLB VSS VDDP VDDP VSS mux_leg
 XDUMMYWRITE RDL RDLB VSS VSS VDDP VSS write_driver
 XDUMMYSENSE RDL RDLB VSS DUMMYOUT DUMMYOUT_B VDDP VSS sense_latch
-* estimated wire load
-CWIRE_RDL RDL VSS DATALINE_WIRE
-CWIRE_RDLB RDLB VSS DATALINE_WIRE
+* estimated wire loads, equal to a bit group's data lines
+CWIRE_RDL RDL VSS 4f
+CWIRE_RDLB RDLB VSS 4f
 
 * trip detector
 XTRIP RBL RBL_TRIP VDDP VSS inverter_x1

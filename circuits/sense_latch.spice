@@ -20,7 +20,7 @@ XPRXA XA SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XPRXB XB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SB low sets OUT and RB low resets it.
-* nand sr latch at twice unit drive for the output driver's inverter_x4 and nand2 inputs
+* nand sr latch at twice unit drive into the output driver's nand2_x1, OUT_B drives only its own latch
 XPS1 OUT SB VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS2 OUT OUT_B VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS1 OUT OUT_B NS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3

@@ -54,15 +54,19 @@ def stable_states(x, left, right):
     """Inputs of the right half (the cell's QB) at which the closed loop settles.
 
     Between sweep points the loop map is linear, and a fixed point is stable where the map
-    crosses the diagonal from above."""
+    crosses the diagonal from above. The map is padded with one point above zero below the
+    sweep and one below zero above it, since every output lies between the rails, so that a
+    state sitting on a rail is still found."""
     x, (left, right) = _check(x, left, right)
     loop = np.interp(left, x, right) - x
-    sign = np.sign(loop)
+    span = x[-1] - x[0]
+    x = np.concatenate(([x[0] - span], x, [x[-1] + span]))
+    loop = np.concatenate(([span], loop, [-span]))
     states = []
     for i in range(len(x) - 1):
-        if sign[i] >= 0 and sign[i + 1] < 0:
+        if loop[i] > 0 and loop[i + 1] <= 0:
             t = loop[i] / (loop[i] - loop[i + 1])
-            states.append(float(x[i] + t * (x[i + 1] - x[i])))
+            states.append(float(min(max(x[i] + t * (x[i + 1] - x[i]), x[1]), x[-2])))
     return states
 
 

@@ -63,7 +63,8 @@ def margins():
     folder = run_folder()
     read = load(folder / "margins_read.txt", required=["v(x)", "v(q)", "v(qb)"])
     rsnm = butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"])
-    write = load(folder / "margins_write.txt", required=["v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"])
+    write = load(folder / "margins_write.txt", required=["v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"],
+                 ordered=False)
     sweeps = []
     levels = np.unique(np.round(write["v(dl)"], 6))
     for level in levels:

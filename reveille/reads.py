@@ -41,6 +41,7 @@ def judge_reads(signals, reads, vdd, period, bits=4, clock="v(clk)", output="v(q
             raise MeasureError(f"read {number}: no rising clock edge near {read.edge * 1e9:.2f} ns")
         stop = clock_edge + 0.95 * period
         worst = -math.inf
+        missing = False
         for index in range(bits):
             q = signals[output.format(index)]
             wanted = bit(read.expected, index)
@@ -52,8 +53,12 @@ def judge_reads(signals, reads, vdd, period, bits=4, clock="v(clk)", output="v(q
             if math.isnan(edge):
                 errors.append(f"read {number} at {clock_edge * 1e9:.2f} ns: Q{index} should "
                               f"{'rise' if wanted else 'fall'} and has no edge")
+                missing = True
                 continue
             worst = max(worst, edge - clock_edge)
+        # a read with a missing edge gives no access figure, since the slowest bit is unknown
+        if missing:
+            continue
         if worst == -math.inf:
             errors.append(f"read {number} at {clock_edge * 1e9:.2f} ns: no bit changes, so no access time")
         else:

@@ -9,14 +9,18 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, required=()):
-    """A wrdata table written with wr_vecnames and wr_singlescale, as name -> array."""
+def load(path, required=(), ordered=True):
+    """A wrdata table written with wr_vecnames and wr_singlescale, as name -> array.
+
+    A nested DC sweep repeats its first column, so such a table is read with ordered=False."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read waveform {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text table") from None
     if len(header) < 2:
         raise MeasureError(f"{path}: no header of vector names")
     try:
@@ -27,7 +31,7 @@ def load(path, required=()):
         raise MeasureError(f"{path}: {len(header)} names but rows of another width")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
+    if ordered and np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     names = [name.lower() for name in header]
     signals = {name: table[:, i] for i, name in enumerate(names)}

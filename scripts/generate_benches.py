@@ -15,6 +15,8 @@ INPUTS = (["clk", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in 
 OUTPUTS = [f"q{i}" for i in range(4)]
 ROWS = 16
 COLUMNS = 16
+# a longer step limit lets the idle half of each cycle pass quickly, and edges stay within 40 ps
+MAX_STEP = 0.4e-9
 
 
 def ns(seconds):
@@ -119,7 +121,7 @@ def access_bench(title, cycles, table):
         "v(xdut.wlen)", "v(xdut.wl1)", "v(xdut.rbl_trip)", "v(xdut.sae)",
         "v(xdut.xreplica.rbl)", "v(xdut.bl1)", "v(xdut.blb1)", "v(xdut.pre_b)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(probes), f"tran 20p {ns(stop)}",
+              "save " + " ".join(probes), f"tran 20p {ns(stop)} 0 {ns(MAX_STEP)}",
               f"wrdata {table} " + " ".join(probes), ".endc", ".end"]
     return lines
 

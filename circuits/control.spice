@@ -29,11 +29,11 @@ XLATE6 LATE5 CYCLE_LATE_B VDDP VSS inverter_x1
 XBUSY CYCLE_B CYCLE_LATE_B BUSY VDDP VSS nand2_x1
 XIDLE BUSY IDLE VDDP VSS inverter_x1
 
-* precharge off while busy, on in hold
-* PRE_B is taken from the cycle's first gate, two stages ahead of the word line, so the
-* precharge devices are off before any word line rises
-XPRE1 BUSY HOLD_B PRE_N VDDP VSS nand2_x1
-XPRE2 PRE_N PRE_B VDDP VSS inverter_x4
+* precharge off while busy
+* PRE_B follows the cycle gate, two stages ahead of the word line, so the precharge devices are
+* off before any word line rises. In hold the cycle gate is forced idle, so PRE_B stays low.
+XPRE1 BUSY PRE_N VDDP VSS inverter_x4
+XPRE2 PRE_N PRE_B VDDP VSS inverter_x16
 
 * latch window
 * the latches stay shut after CLK falls until the word line is off, so a write cannot take the next data

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was designed, and a second
+review of the plan followed. The table keeps each failing case that held, its severity, the fix
+and the test or run that covers it. Runs named here are described in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Wake-up after a long frame: clamps and control reset followed PD alone, so a cycle latch
+       that powered up set could raise a word line on bit lines near 0 V.
+     - serious
+     - HOLD comes from an always-on VDDP detector plus a delay. It drives every clamp, the
+       replica's too, holds PRE_B low and resets control until VDDP is up.
+     - ``wake`` bench from the retention state, word-line peak before the first edge;
+       ``power_control`` bench, rows ``vddp_detect`` and ``hold_release``.
+   * - A short transient of retention never reaches the retention state, so a wake run wakes a
+       live periphery and the array current reads low.
+     - serious
+     - Retention and wake start from VDDP, bit lines and periphery at 0 V with the cells preset.
+     - ``retention`` and ``wake`` benches, which print VDDP at release.
+   * - Access time with kit flip-flops on the clock path came to 5.0 to 5.4 ns at the slow corner.
+     - serious
+     - Transparent input latches of our own, address predecoded while CLK is low, WLEN gating
+       only the last predecode stage, SR latch of the sense latch holding Q.
+     - ``checkerboard`` at every corner, row ``access_time``.
+   * - The write target was set at the easier skew corner, with minimum-size access and
+       pull-down devices.
+     - serious
+     - Targets at sf_085C_1v62 (read) and fs_n40C_1v62 (write), pull-down 1.0/0.15 and access
+       0.64/0.15.
+     - One-device Id-Vg run at sf and fs, ``margins`` over 100 samples at every corner.
+   * - A decoder read literally selects the rows where both predecode groups are unselected.
+     - moderate
+     - NAND2 and inverter ungated, NAND3 with WLEN and inverter gated, final NAND2, inverting
+       driver.
+     - ``row_decoder`` bench, row ``row_decode``.
+   * - Reads in ascending order leave Q still on 30 of 128 reads, so access time has no edge.
+     - moderate
+     - Reads ordered so that Q toggles on every read, Q reset to 0, and a missing edge fails.
+     - ``tests/test_reads.py`` missing-edge cases, ``tests/test_patterns.py`` read orders.
+   * - The checkerboard cannot see an aliased address bit or crossed data bits.
+     - moderate
+     - An address pass writes each word with its own address code.
+     - ``address`` bench, row ``address_typical``, planted fault ``row_decoder_a3_low``.
+   * - Trim search with only code 7 passing, no code passing, or passes that are not monotone.
+     - moderate
+     - Smallest c with c and c + 1 passing ships c + 1, otherwise the part is rejected.
+     - ``tests/test_trim.py`` pass maps.
+   * - The split estimate VDD/(2k) ignores the fall of the bit line between trip and SAE.
+     - moderate
+     - The split is the replica term plus cell current times the trip-to-SAE delay over the
+       bit-line capacitance. RBL carries a dummy mux leg and data line.
+     - ``trim`` bench prints the split at the trip and at SAE for every code. The model is not
+       built yet.
+   * - ``.noise`` of the sense latch with SAE held low or high gives a failure probability of
+       one half or zero.
+     - moderate
+     - The latch is to be biased at its metastable point with SAE high.
+     - Not built yet, listed in ``signoff/pending``.
+   * - CI time with every whole-macro bench writing the array.
+     - moderate
+     - Only checkerboard and address write the array, the rest preset the cells with ``.ic``,
+       and the plan was set from a timed 16-cycle run.
+     - Timed run in the README, bench wall times printed by ``make check``.
+   * - The input latches reopened at the CLK fall while a write still drove the cell, so data
+       launched from rising-edge flip-flops could overwrite the word being written.
+     - serious
+     - The latch window is the AND of CLK low, HOLD low and the cycle being idle, where idle
+       follows the word line's fall through six stages. Benches change every input one hold
+       time after the rising edge.
+     - ``checkerboard`` and ``address`` benches, which change inputs 1 ns after each edge.
+   * - The wake-up row passed when cells lost their data, since only ``wake_ns`` was limited.
+     - serious
+     - The wake bench prints ``wake_ns`` only when the read is right and all 256 cells hold,
+       and the own row ``wake_cells_kept`` needs 256.
+     - ``wake`` bench at every corner.
+   * - One trim code is chosen at one condition and never checked at the others. The replica
+       part of the split is VDD/8, 45 mV lower at 1.62 V than at 1.98 V.
+     - moderate
+     - The trim is to be set at 1.62 V and 85 C, the smallest split, and the guard step sized
+       above the split lost from there to the worst corner. The model is to check dies with
+       offset at one fixed code across all corners.
+     - Not built yet, listed in ``signoff/pending``.

@@ -73,7 +73,9 @@ XWDEN1 WLEN WE_L WDEN_B VDDP VSS nand2_x1
 XWDEN2 WDEN_B WDEN VDDP VSS inverter_x4
 
 * sense enable, reads only
-XSAE1 TRIP_DELAYED WE_L_B HOLD_B SAE_B VDDP VSS nand3_x1
+* BUSY gates SAE, so the replica trip left over from a write cannot fire the latches once the
+* input latches reopen and WE_L falls for the next read. In hold the cycle gate keeps BUSY low.
+XSAE1 TRIP_DELAYED WE_L_B BUSY SAE_B VDDP VSS nand3_x1
 XSAE2 SAE_B SAE VDDP VSS inverter_x4
 * estimated wire load
 CWIRE_SAE SAE VSS 10f

@@ -36,18 +36,20 @@ XIDLE14 VDDA IDLE14 RBL VSS VDDA VSS bitcell_half
 XIDLE15 VDDA IDLE15 RBL VSS VDDA VSS bitcell_half
 
 * 12 load cells on RWL so it carries a full word line of access gates
-XLOAD4 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD5 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD6 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD7 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD8 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD9 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD10 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD11 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD12 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD13 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD14 VDDP VDDP RWL VDDA VSS bitcell
-XLOAD15 VDDP VDDP RWL VDDA VSS bitcell
+* Their bit lines float, because load cells on a precharged rail would draw a read current for
+* as long as the replica word line is high.
+XLOAD4 LOAD_BL4 LOAD_BLB4 RWL VDDA VSS bitcell
+XLOAD5 LOAD_BL5 LOAD_BLB5 RWL VDDA VSS bitcell
+XLOAD6 LOAD_BL6 LOAD_BLB6 RWL VDDA VSS bitcell
+XLOAD7 LOAD_BL7 LOAD_BLB7 RWL VDDA VSS bitcell
+XLOAD8 LOAD_BL8 LOAD_BLB8 RWL VDDA VSS bitcell
+XLOAD9 LOAD_BL9 LOAD_BLB9 RWL VDDA VSS bitcell
+XLOAD10 LOAD_BL10 LOAD_BLB10 RWL VDDA VSS bitcell
+XLOAD11 LOAD_BL11 LOAD_BLB11 RWL VDDA VSS bitcell
+XLOAD12 LOAD_BL12 LOAD_BLB12 RWL VDDA VSS bitcell
+XLOAD13 LOAD_BL13 LOAD_BLB13 RWL VDDA VSS bitcell
+XLOAD14 LOAD_BL14 LOAD_BLB14 RWL VDDA VSS bitcell
+XLOAD15 LOAD_BL15 LOAD_BLB15 RWL VDDA VSS bitcell
 * estimated wire load
 CWIRE_RWL RWL VSS 4.8f
 

@@ -1,6 +1,7 @@
 """Figures of the project's benches, from the tables their decks write into the run folder."""
 
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -8,7 +9,7 @@ import sys
 import numpy as np
 
 from reveille import butterfly, patterns, reads, schedule
-from reveille.waveform import MeasureError, load
+from reveille.waveform import MeasureError, first_crossing, load
 
 
 def run_folder():
@@ -40,19 +41,59 @@ def schedule_reads(cycles):
     return found
 
 
-def access_run(table, cycles, with_access):
-    signals = load(run_folder() / table, required=["time", "v(clk)"] + [f"v(q{i})" for i in range(4)])
+def writes_after_reads(cycles):
+    found = []
+    last = None
+    for n, cycle in enumerate(cycles):
+        if not cycle.write:
+            last = cycle.data
+        elif last is not None:
+            found.append((schedule.edge_time(n), last))
+    return found
+
+
+def access_run(table, cycles, with_access, probes=()):
+    signals = load(run_folder() / table, required=["time", "v(clk)"] + [f"v(q{i})" for i in range(4)] + list(probes))
     verdict = reads.judge_reads(signals, schedule_reads(cycles), supply(), schedule.PERIOD)
     print_figure("bits_correct", verdict.bits_correct)
+    held = reads.writes_holding_q(signals, writes_after_reads(cycles), supply(), schedule.PERIOD)
+    print_figure("writes_q_held", held)
     if with_access:
         for access in verdict.access:
             print_figure("access_ns", access * 1e9)
     if with_access and verdict.errors:
         raise MeasureError("; ".join(verdict.errors))
+    return signals
+
+
+# stages of the access path, each from the previous line's crossing, with the edge it takes
+STAGES = [
+    ("stage_wlen_ns", "v(xdut.wlen)", True),
+    ("stage_word_line_ns", "v(xdut.wl0)", True),
+    ("stage_trip_ns", "v(xdut.xreplica.rbl)", False),
+    ("stage_sae_ns", "v(xdut.sae)", True),
+]
+
+
+def access_stages(signals, edge, vdd):
+    """Times along the access path of the first read, word 1 in row 0, against the budget's lines."""
+    time = signals["time"]
+    start = first_crossing(time, signals["v(clk)"], vdd / 2, True, edge - 0.25 * schedule.PERIOD,
+                           edge + 0.25 * schedule.PERIOD)
+    previous = start
+    for name, vector, rising in STAGES:
+        when = first_crossing(time, signals[vector], vdd / 2, rising, previous, start + schedule.PERIOD / 2)
+        if math.isnan(when):
+            raise MeasureError(f"no {'rising' if rising else 'falling'} edge of {vector} after the first read's clock")
+        print_figure(name, (when - previous) * 1e9)
+        previous = when
 
 
 def checkerboard():
-    access_run("checkerboard.txt", patterns.checkerboard_cycles(), with_access=True)
+    cycles = patterns.checkerboard_cycles()
+    signals = access_run("checkerboard.txt", cycles, with_access=True, probes=[v for _, v, _ in STAGES])
+    first_read = next(n for n, cycle in enumerate(cycles) if not cycle.write)
+    access_stages(signals, schedule.edge_time(first_read), supply())
 
 
 def address():

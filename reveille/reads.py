@@ -64,3 +64,18 @@ def judge_reads(signals, reads, vdd, period, bits=4, clock="v(clk)", output="v(q
         else:
             access.append(worst)
     return Verdict(bits_correct, access, errors)
+
+
+def writes_holding_q(signals, writes, vdd, period, bits=4, output="v(q{})"):
+    """How many writes leave Q at the word of the last read, judged at the end of each write cycle.
+
+    writes holds (clock edge, last read word) for every write that follows a read."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd} is not positive")
+    time = signals["time"]
+    held = 0
+    for edge, word in writes:
+        stop = edge + 0.95 * period
+        levels = [value_at(time, signals[output.format(index)], stop) > vdd / 2 for index in range(bits)]
+        held += int(all(level == bool(bit(word, index)) for index, level in enumerate(levels)))
+    return held

@@ -159,26 +159,20 @@ def wake():
 
 
 def power_reads():
-    """Every read after the first, since Q starts from the preset's operating point and is unknown."""
-    found = []
-    previous = None
-    for n, cycle in enumerate(power_cycles()):
-        if cycle.write:
-            continue
-        if previous is not None:
-            found.append(reads.Read(POWER_FIRST_EDGE + n * schedule.PERIOD, cycle.data, previous))
-        previous = cycle.data
-    return found
+    """Every read, judged on its level alone, since this bench needs a working macro and no access edge."""
+    return [reads.Read(POWER_FIRST_EDGE + n * schedule.PERIOD, cycle.data, cycle.data)
+            for n, cycle in enumerate(power_cycles()) if not cycle.write]
 
 
 def power():
     vdd = supply()
     signals = load(run_folder() / "power.txt", required=["time", "v(clk)"] + [f"v(q{i})" for i in range(4)])
     time = signals["time"]
-    verdict = reads.judge_reads(signals, power_reads(), vdd, schedule.PERIOD)
-    if verdict.errors or verdict.bits_correct != 4 * len(power_reads()):
-        raise MeasureError("the macro did not read correctly, so its current means nothing: "
-                           + "; ".join(verdict.errors or [f"{verdict.bits_correct} bits correct"]))
+    expected = power_reads()
+    verdict = reads.judge_reads(signals, expected, vdd, schedule.PERIOD)
+    if verdict.bits_correct != 4 * len(expected):
+        raise MeasureError(f"{verdict.bits_correct} of {4 * len(expected)} bits read right, "
+                           "so the current is not that of a working macro")
     start = POWER_FIRST_EDGE + POWER_WARM_UP * schedule.PERIOD
     stop = start + POWER_MEASURED * schedule.PERIOD
     drawn = current(signals, "vvdd") + current(signals, "vvdda")

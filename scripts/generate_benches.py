@@ -118,7 +118,7 @@ def access_bench(title, cycles, table):
     stop = schedule.stop_time(len(cycles))
     lines = macro(title, waves, clock_source(schedule.FIRST_EDGE, len(cycles)))
     probes = ["v(clk)"] + [f"v({q})" for q in OUTPUTS] + [
-        "v(xdut.wlen)", "v(xdut.wl1)", "v(xdut.rbl_trip)", "v(xdut.sae)",
+        "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.rbl_trip)", "v(xdut.sae)",
         "v(xdut.xreplica.rbl)", "v(xdut.bl1)", "v(xdut.blb1)", "v(xdut.pre_b)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes), f"tran 20p {ns(stop)} 0 {ns(MAX_STEP)}",

@@ -16,7 +16,7 @@ from reveille.waveform import MeasureError, load  # noqa: E402
 
 TRACES = [
     ("v(clk)", "CLK"),
-    ("v(xdut.wl1)", "WL[1]"),
+    ("v(xdut.wl0)", "WL[0]"),
     ("v(xdut.xreplica.rbl)", "RBL"),
     ("v(xdut.sae)", "SAE"),
     ("v(xdut.bl1)", "BL[1]"),

@@ -5,7 +5,7 @@ import unittest
 import numpy as np
 
 from reveille.patterns import bit
-from reveille.reads import Read, judge_reads
+from reveille.reads import Read, judge_reads, writes_holding_q
 from reveille.waveform import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -99,3 +99,22 @@ class JudgeReadsTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class WritesHoldingQTest(unittest.TestCase):
+    def test_write_that_moves_q(self):
+        # Q reads 0xA after the first read, a write moves Q3 low at 45 ns and the next write holds it
+        time = np.array([0.0, 44.9e-9, 45.0e-9, 80e-9])
+        signals = {"time": time}
+        for index, level in enumerate([0, 1, 0, 1]):
+            signals[f"v(q{index})"] = np.full(time.size, VDD * level)
+        signals["v(q3)"] = np.array([VDD, VDD, 0.0, 0.0])
+        writes = [(20e-9, 0xA), (40e-9, 0xA)]
+        self.assertEqual(writes_holding_q(signals, writes, VDD, PERIOD), 1)
+        self.assertEqual(writes_holding_q(signals, writes[1:] + writes[:1], VDD, PERIOD), 1)
+
+    def test_write_after_the_run(self):
+        time = np.array([0.0, 30e-9])
+        signals = {"time": time, **{f"v(q{index})": np.zeros(2) for index in range(4)}}
+        with self.assertRaises(MeasureError):
+            writes_holding_q(signals, [(40e-9, 0x0)], VDD, PERIOD)

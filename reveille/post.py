@@ -126,16 +126,21 @@ def hold():
 COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(COMMANDS))
+def run_command(commands, argv=None, description=__doc__):
+    """Runs one bench's figures by name, and turns a measurement error into exit status 1."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(commands))
     args = parser.parse_args(argv)
     try:
-        COMMANDS[args.bench]()
+        commands[args.bench]()
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run_command(COMMANDS, argv)
 
 
 if __name__ == "__main__":

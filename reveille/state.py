@@ -1,13 +1,12 @@
 """Figures of the retention, wake-up and supply-current benches, from the tables their decks write."""
 
-import argparse
 import math
 import sys
 
 import numpy as np
 
 from reveille import patterns, reads, schedule
-from reveille.post import print_figure, run_folder, supply
+from reveille.post import print_figure, run_command, run_folder, supply
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROWS = 16
@@ -183,15 +182,7 @@ COMMANDS = {"retention": retention, "wake": wake, "power": power}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(COMMANDS))
-    args = parser.parse_args(argv)
-    try:
-        COMMANDS[args.bench]()
-    except MeasureError as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(COMMANDS, argv, __doc__)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from reveille import butterfly, patterns, reads, schedule
+from reveille import butterfly, patterns, reads, schedule, sweeps
 from reveille.waveform import MeasureError, first_crossing, load
 
 
@@ -100,20 +100,24 @@ def address():
     access_run("address.txt", patterns.address_cycles(), with_access=False)
 
 
+def window(signals, start, stop):
+    time = signals["time"]
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the run does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (time >= start) & (time <= stop)
+
+
 def margins():
-    folder = run_folder()
-    read = load(folder / "margins_read.txt", required=["v(x)", "v(q)", "v(qb)"])
-    rsnm = butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"])
-    write = load(folder / "margins_write.txt", required=["v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"],
-                 ordered=False)
-    sweeps = []
-    levels = np.unique(np.round(write["v(dl)"], 6))
-    for level in levels:
-        pick = np.abs(write["v(dl)"] - level) < 1e-6
+    signals = load(run_folder() / "margins.txt", required=["time", "v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"])
+    read = window(signals, sweeps.READ_START, sweeps.READ_START + sweeps.READ_RAMP)
+    rsnm = butterfly.static_noise_margin(signals["v(x)"][read], signals["v(q)"][read], signals["v(qb)"][read])
+    levels = []
+    for k in range(sweeps.LEVELS):
+        pick = window(signals, *sweeps.write_window(k))
         # the lowest bit-line voltage of the sweep, so the pass gate's drop never flatters the margin
-        sweeps.append((float(write["v(bl)"][pick].min()), write["v(x)"][pick], write["v(q)"][pick],
-                       write["v(qb)"][pick]))
-    margin = butterfly.write_margin(sweeps, supply())
+        levels.append((float(signals["v(bl)"][pick].min()), signals["v(x)"][pick], signals["v(q)"][pick],
+                       signals["v(qb)"][pick]))
+    margin = butterfly.write_margin(levels, supply())
     print_figure("rsnm_mv", rsnm * 1e3)
     print_figure("wm_mv", margin * 1e3)
 

@@ -3,6 +3,8 @@
 PERIOD = 20e-9
 FIRST_EDGE = 40e-9
 EDGE = 100e-12
+# PD is released this long after the start of a run, well ahead of the first edge
+RESET_RELEASE = 5e-9
 # inputs for the next cycle change this long after a rising edge, the macro's hold time
 HOLD_TIME = 1e-9
 

@@ -118,7 +118,9 @@ def access_bench(title, cycles, table):
     steps = input_waves(cycles)
     waves = {name: pwl(level_steps, "0") for name, level_steps in steps.items()}
     stop = schedule.stop_time(len(cycles))
-    lines = macro(title, waves, clock_source(schedule.FIRST_EDGE, len(cycles)))
+    # the run starts as a chip does, with PD high, so that control and Q start from their reset
+    reset = pwl([(schedule.RESET_RELEASE, "0")], "{vdd}")
+    lines = macro(title, waves, clock_source(schedule.FIRST_EDGE, len(cycles)), pd_wave=reset)
     probes = ["v(clk)"] + [f"v({q})" for q in OUTPUTS] + [
         "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.rbl_trip)", "v(xdut.sae)",
         "v(xdut.xreplica.rbl)", "v(xdut.bl1)", "v(xdut.blb1)", "v(xdut.pre_b)"]

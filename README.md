@@ -42,7 +42,58 @@ benches) after the rising edge.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic with estimated wire loads and nominal devices
+unless a sample count is given. No block is drawn yet, so no figure comes from an extracted
+layout. Each figure names the bench that made it, run by
+`signoff sim signoff/reveille.toml BENCH` at each corner. The margins are the least of the
+mismatch samples run so far, whose count is given in parentheses. `make check` runs all 100
+samples at every corner.
+
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Bench |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | checkerboard |
+| Access time, worst read (ns) | 5.0 | 1.17 | 1.68 | 0.92 | 1.41 | 1.40 | checkerboard |
+| RSNM at 1.62 V, least sample (mV) | 90 | 352 (100 samples) | 410 (14) | 334 (12) | 342 (12) | 385 (12) | margins |
+| Write margin at 1.62 V, least sample (mV) | 250 | 371 (100 samples) | 360 (14) | 388 (12) | 437 (12) | 321 (12) | margins |
+| Bit-line split at SAE after trim (mV) | 120 | 1650 | 1544 | 1775 | 1527 | 1471 | trim |
+| Wake-up to first correct read (ns) | 20 | 13.1 | 13.7 | 12.9 | 13.3 | 13.4 | wake |
+| Cells kept through wake-up | 256 | 256 | 256 | 256 | 256 | 256 | wake |
+| Array-rail current in retention (uA) | 4 | | | 0.42 | | | retention |
+| Supply current at 50 MHz (uA) | 150 | 86.7 | | | | | power |
+| Hold SNM at 0.9 V, stretch (mV) | 80 | 384 | 402 | 355 | 353 | 336 | hold |
+| Address pass, bits correct | 256 | 256 | | | | | address |
+
+The checkerboard figures at ss_n40C_1v62 come from a run whose first read had no Q edge,
+because the bench then started without a reset and Q came up high. The bench now starts with a
+PD pulse. The address pass ran before the sense-enable gating was changed to BUSY.
+
+The trim search returns code 1 at every corner, because a nominal die reads at every code.
+The split at SAE is large because the selected bit line falls at about 4 to 6 mV/ps, about
+twice the rate the budget assumed, and the replica trip plus the trim delay leave it near the
+rail by the time SAE rises. The split at the trip itself is 670 to 850 mV. The trim's range in
+picoseconds is therefore not yet set against the sense latch's offset.
+
+### Access path at the first read
+
+The checkerboard bench also prints the time of each stage of the first read, each from the
+previous one.
+
+| Stage (ns) | Budget at ss | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 |
+|---|---|---|---|---|---|---|
+| CLK to WLEN | 0.35 | 0.22 | 0.33 | 0.18 | 0.27 | 0.27 |
+| WLEN to word line | 0.85 | 0.23 | 0.34 | 0.18 | 0.29 | 0.27 |
+| Word line to replica bit line at VDD/2 | 0.60 | 0.06 | 0.09 | 0.04 | 0.06 | 0.08 |
+| Replica bit line to SAE, code 1 | 0.60 | 0.34 | 0.47 | 0.27 | 0.40 | 0.38 |
+
+### CPU time
+
+A 16-cycle run of the macro at ss_n40C_1v62 took 171 s of CPU on a lightly loaded machine.
+Under load, with four other simulations running, the same deck took 235 s to expand and parse
+the netlist and 113 s for the transient, about 7 s a cycle. The 256-cycle checkerboard took
+between 57 and 62 minutes a corner with eight simulations sharing the machine's eight cores,
+so `make check` takes well over the 30 minutes aimed at. One margins sample takes about 10 s
+alone and up to 20 s under load.
+
 
 ## Running it
 

@@ -24,7 +24,8 @@ and the test or run that covers it. Runs named here are described in the README'
        live periphery and the array current reads low.
      - serious
      - Retention and wake start from VDDP, bit lines and periphery at 0 V with the cells preset.
-     - ``retention`` and ``wake`` benches, which print VDDP at release.
+     - ``retention`` and ``wake`` benches. The wake bench prints VDDP at release, which the own
+       row ``wake_start_state`` holds below 100 mV.
    * - Access time with kit flip-flops on the clock path came to 5.0 to 5.4 ns at the slow corner.
      - serious
      - Transparent input latches of our own, address predecoded while CLK is low, WLEN gating
@@ -48,7 +49,9 @@ and the test or run that covers it. Runs named here are described in the README'
    * - The checkerboard cannot see an aliased address bit or crossed data bits.
      - moderate
      - An address pass writes each word with its own address code.
-     - ``address`` bench, row ``address_typical``, planted fault ``row_decoder_a3_low``.
+     - ``address`` bench, row ``address_typical``, planted fault ``row_decoder_a3_low``. With
+       the fault at tt_027C_1v80 the address pass read 224 of 256 bits and the checkerboard 512
+       of 512 (schematic, both runs made before the SAE gating fix).
    * - Trim search with only code 7 passing, no code passing, or passes that are not monotone.
      - moderate
      - Smallest c with c and c + 1 passing ships c + 1, otherwise the part is rejected.

@@ -6,8 +6,10 @@ import sys
 
 
 def run_folders(root):
-    for marker in root.glob("spec/*/*/run.log"):
-        yield marker.parent
+    # a deck leaves run.log and a command bench leaves command.log
+    for folder in root.glob("spec/*/*/"):
+        if (folder / "run.log").is_file() or (folder / "command.log").is_file():
+            yield folder
 
 
 def wall_seconds(folder):

@@ -42,19 +42,18 @@ benches) after the rising edge.
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads and nominal devices
-unless a sample count is given. No block is drawn yet, so no figure comes from an extracted
-layout. Each figure names the bench that made it, run by
-`signoff sim signoff/reveille.toml BENCH` at each corner. The margins are the least of the
-mismatch samples run so far, whose count is given in parentheses. `make check` runs all 100
-samples at every corner.
+All figures below come from the schematic with estimated wire loads and nominal devices,
+except the margins, which are the least of 100 mismatch samples at each corner. No block is
+drawn yet, so no figure comes from an extracted layout. Every figure was printed by the bench
+named in its row during one `make check` on a clean clone, which is the run that `.ci/run`
+makes.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Bench |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | checkerboard |
 | Access time, worst read (ns) | 5.0 | 1.17 | 1.68 | 0.92 | 1.41 | 1.40 | checkerboard |
-| RSNM at 1.62 V, least sample (mV) | 90 | 352 (100 samples) | 410 (14) | 334 (12) | 342 (12) | 385 (12) | margins |
-| Write margin at 1.62 V, least sample (mV) | 250 | 371 (100 samples) | 360 (14) | 388 (12) | 437 (12) | 321 (12) | margins |
+| RSNM at 1.62 V, least of 100 samples (mV) | 90 | 352 | 400 | 316 | 323 | 376 | margins |
+| Write margin at 1.62 V, least of 100 samples (mV) | 250 | 371 | 354 | 380 | 431 | 306 | margins |
 | Bit-line split at SAE after trim (mV) | 120 | 1650 | 1544 | 1775 | 1527 | 1471 | trim |
 | Wake-up to first correct read (ns) | 20 | 13.1 | 13.7 | 12.9 | 13.3 | 13.4 | wake |
 | Cells kept through wake-up | 256 | 256 | 256 | 256 | 256 | 256 | wake |
@@ -62,10 +61,6 @@ samples at every corner.
 | Supply current at 50 MHz (uA) | 150 | 86.7 | | | | | power |
 | Hold SNM at 0.9 V, stretch (mV) | 80 | 384 | 402 | 355 | 353 | 336 | hold |
 | Address pass, bits correct | 256 | 256 | | | | | address |
-
-The checkerboard figures at ss_n40C_1v62 come from a run whose first read had no Q edge,
-because the bench then started without a reset and Q came up high. The bench now starts with a
-PD pulse. The address pass ran before the sense-enable gating was changed to BUSY.
 
 The trim search returns code 1 at every corner, because a nominal die reads at every code.
 The split at SAE is large because the selected bit line falls at about 4 to 6 mV/ps, about
@@ -89,11 +84,29 @@ previous one.
 
 A 16-cycle run of the macro at ss_n40C_1v62 took 171 s of CPU on a lightly loaded machine.
 Under load, with four other simulations running, the same deck took 235 s to expand and parse
-the netlist and 113 s for the transient, about 7 s a cycle. The 256-cycle checkerboard took
-between 57 and 62 minutes a corner with eight simulations sharing the machine's eight cores,
-so `make check` takes well over the 30 minutes aimed at. One margins sample takes about 10 s
-alone and up to 20 s under load.
+the netlist and 113 s for the transient, about 7 s a cycle. The plan of the CI run was set from
+it. Only the checkerboard and the address pass write the array, and every other whole-macro
+bench presets the cells.
 
+The table gives the wall time of each bench in the `make check` run of the results above, with
+up to eight single-threaded simulations sharing the machine's eight cores. The sign-off of the
+rows took 4481 s and the planted fault 58 s, so a CI run takes about 80 minutes, well over the
+30 minutes aimed at. The checkerboard at five corners is the longest part.
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| checkerboard | 5 | 2454 | 11494 |
+| margins | 500 | 35 | 11727 |
+| trim | 5 | 434 | 1486 |
+| address | 1 | 1404 | 1404 |
+| wake | 5 | 98 | 383 |
+| power | 1 | 301 | 301 |
+| row_decoder | 5 | 52 | 229 |
+| column | 5 | 35 | 150 |
+| retention | 1 | 53 | 53 |
+| trim_delay | 5 | 8 | 40 |
+| power_control | 5 | 2 | 9 |
+| hold | 5 | 2 | 7 |
 
 ## Running it
 

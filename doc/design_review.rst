@@ -51,7 +51,7 @@ and the test or run that covers it. Runs named here are described in the README'
      - An address pass writes each word with its own address code.
      - ``address`` bench, row ``address_typical``, planted fault ``row_decoder_a3_low``. With
        the fault at tt_027C_1v80 the address pass read 224 of 256 bits and the checkerboard 512
-       of 512 (schematic, both runs made before the SAE gating fix).
+       of 512 (schematic, ``signoff sim`` of each bench on a patched copy of the tree).
    * - Trim search with only code 7 passing, no code passing, or passes that are not monotone.
      - moderate
      - Smallest c with c and c + 1 passing ships c + 1, otherwise the part is rejected.

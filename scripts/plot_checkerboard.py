@@ -30,6 +30,7 @@ def main():
     parser.add_argument("table", help="checkerboard.txt from the run folder")
     parser.add_argument("png")
     parser.add_argument("--cycles", type=int, default=4)
+    parser.add_argument("--corner", default="tt_027C_1v80", help="corner of the run, for the title")
     args = parser.parse_args()
     try:
         signals = load(args.table, required=["time"] + [name for name, _ in TRACES])
@@ -50,7 +51,7 @@ def main():
         axis.set_ylabel(label, rotation=0, ha="right")
         axis.grid(True, alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title("checkerboard reads at tt_027C_1v80, schematic (V)")
+    axes[0].set_title(f"checkerboard reads at {args.corner}, schematic (V)")
     figure.tight_layout()
     figure.savefig(args.png, dpi=80)
     return 0

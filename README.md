@@ -51,7 +51,7 @@ makes.
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Bench |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | checkerboard |
-| Access time, worst read (ns) | 5.0 | 1.17 | 1.68 | 0.92 | 1.41 | 1.40 | checkerboard |
+| Access time, worst read (ns) | 5.0 | 1.17 | 1.69 | 0.92 | 1.41 | 1.40 | checkerboard |
 | RSNM at 1.62 V, least of 100 samples (mV) | 90 | 352 | 400 | 316 | 323 | 376 | margins |
 | Write margin at 1.62 V, least of 100 samples (mV) | 250 | 371 | 354 | 380 | 431 | 306 | margins |
 | Bit-line split at SAE after trim (mV) | 120 | 1650 | 1544 | 1775 | 1527 | 1471 | trim |
@@ -63,10 +63,14 @@ makes.
 | Address pass, bits correct | 256 | 256 | | | | | address |
 
 The trim search returns code 1 at every corner, because a nominal die reads at every code.
-The split at SAE is large because the selected bit line falls at about 4 to 6 mV/ps, about
-twice the rate the budget assumed, and the replica trip plus the trim delay leave it near the
-rail by the time SAE rises. The split at the trip itself is 670 to 850 mV. The trim's range in
-picoseconds is therefore not yet set against the sense latch's offset.
+The split at SAE is near the rail at every code. On the first read of the checkerboard run
+the selected bit line is 0.21 to 0.41 V below VDD when RBL crosses VDD/2, near the VDD/8 of
+the budget, but 0.72 to 0.99 V below VDD when the trip inverter switches. The trip inverter
+lags RBL by 60 to 121 ps while the bit line falls at 5 to 8 mV/ps between 90 % and 50 % of
+VDD. In the first 100 ps after the trip it still falls at 2.4 to 5.1 mV/ps, against the 1.5
+to 3 mV/ps that the budget assumed. The trim bench gives a split at the trip of 660 to
+860 mV over all codes and corners. The trim's range in picoseconds is therefore not yet set
+against the sense latch's offset.
 
 ### Access path at the first read
 

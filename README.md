@@ -94,23 +94,24 @@ bench presets the cells.
 
 The table gives the wall time of each bench in the `make check` run of the results above, with
 up to eight single-threaded simulations sharing the machine's eight cores. The sign-off of the
-rows took 4481 s and the planted fault 58 s, so a CI run takes about 80 minutes, well over the
-30 minutes aimed at. The checkerboard at five corners is the longest part.
+rows took 5528 s and the planted fault 63 s, and the whole CI run on a clean clone took 93
+minutes, well over the 30 minutes aimed at. The checkerboard at five corners is the longest
+part.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| checkerboard | 5 | 2454 | 11494 |
-| margins | 500 | 35 | 11727 |
-| trim | 5 | 434 | 1486 |
-| address | 1 | 1404 | 1404 |
-| wake | 5 | 98 | 383 |
-| power | 1 | 301 | 301 |
-| row_decoder | 5 | 52 | 229 |
-| column | 5 | 35 | 150 |
-| retention | 1 | 53 | 53 |
-| trim_delay | 5 | 8 | 40 |
-| power_control | 5 | 2 | 9 |
-| hold | 5 | 2 | 7 |
+| checkerboard | 5 | 3297 | 15676 |
+| margins | 500 | 55 | 14166 |
+| trim | 5 | 582 | 1910 |
+| address | 1 | 1627 | 1627 |
+| wake | 5 | 135 | 425 |
+| power | 1 | 488 | 488 |
+| row_decoder | 5 | 89 | 336 |
+| column | 5 | 44 | 213 |
+| retention | 1 | 60 | 60 |
+| trim_delay | 5 | 14 | 59 |
+| power_control | 5 | 3 | 12 |
+| hold | 5 | 2 | 8 |
 
 ## Running it
 

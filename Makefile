@@ -29,7 +29,9 @@ test: setup
 
 checkerboard: netlists
 	signoff sim signoff/reveille.toml checkerboard --corner tt_027C_1v80
-	python3 scripts/plot_checkerboard.py build/signoff/reveille.sim.checkerboard/spec/checkerboard/tt_027C_1v80/checkerboard.txt doc/checkerboard_tt.png
+	python3 scripts/plot_checkerboard.py --corner tt_027C_1v80 \
+	    build/signoff/reveille.sim.checkerboard/spec/checkerboard/tt_027C_1v80/checkerboard.txt \
+	    doc/checkerboard_tt.png
 
 check: generated test
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -30,7 +30,7 @@ def main():
     parser.add_argument("table", help="checkerboard.txt from the run folder")
     parser.add_argument("png")
     parser.add_argument("--cycles", type=int, default=4)
-    parser.add_argument("--corner", default="tt_027C_1v80", help="corner of the run, for the title")
+    parser.add_argument("--corner", required=True, help="corner of the run, for the title")
     args = parser.parse_args()
     try:
         signals = load(args.table, required=["time"] + [name for name, _ in TRACES])

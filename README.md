@@ -63,14 +63,18 @@ makes.
 | Address pass, bits correct | 256 | 256 | | | | | address |
 
 The trim search returns code 1 at every corner, because a nominal die reads at every code.
-The split at SAE is near the rail at every code. On the first read of the checkerboard run
-the selected bit line is 0.21 to 0.41 V below VDD when RBL crosses VDD/2, near the VDD/8 of
-the budget, but 0.72 to 0.99 V below VDD when the trip inverter switches. The trip inverter
-lags RBL by 60 to 121 ps while the bit line falls at 5 to 8 mV/ps between 90 % and 50 % of
-VDD. In the first 100 ps after the trip it still falls at 2.4 to 5.1 mV/ps, against the 1.5
-to 3 mV/ps that the budget assumed. The trim bench gives a split at the trip of 660 to
-860 mV over all codes and corners. The trim's range in picoseconds is therefore not yet set
-against the sense latch's offset.
+The split at SAE is near the rail at every code. Over all codes and corners the trim bench
+gives a split of 660 to 860 mV at the replica trip and 1440 to 1890 mV at SAE.
+
+The checkerboard bench records the bit lines of column 1 only, so the read of word 1 is the
+one whose own bit line is in its waveform table. The figures of this paragraph were
+interpolated from that table, at each corner of the run above, at the VDD/2 crossings of RBL
+and of the trip inverter's output. No bench prints them. When RBL crosses VDD/2 the falling bit
+line is 0.27 to 0.41 V below VDD, near the VDD/8 of the budget. The trip inverter switches 49
+to 117 ps later, and by then the bit line is 0.92 to 1.13 V below VDD. The bit line falls at
+6.8 to 14 mV/ps between 90 % and 50 % of VDD and still at 4.2 to 7.8 mV/ps over the first
+100 ps after the trip, against the 1.5 to 3 mV/ps that the budget assumed. The trim's range in
+picoseconds is therefore not yet set against the sense latch's offset.
 
 ### Access path at the first read
 

@@ -1,11 +1,12 @@
 PYTHON_PACKAGES = numpy==2.4.6 matplotlib==3.11.2
 VENV = build/venv
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
 
 # signoff starts the post scripts with python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists generated test layout checkerboard check clean
+.PHONY: all setup netlists generated test layout checkerboard check crossings clean
 
 all: check
 
@@ -41,13 +42,33 @@ checkerboard: netlists
 	    build/signoff/reveille.sim.checkerboard/spec/checkerboard/tt_027C_1v80/checkerboard.txt \
 	    doc/checkerboard_tt.png
 
+# the run times are printed even when a sign-off fails, and then the target fails
 check: generated test layout
-	@for config in $(SIGNOFF_CONFIGS); do \
-	    signoff run $$config || exit 1; \
-	    python3 scripts/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
-	done
-	@echo "open items in signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	python3 scripts/bench_times.py $(SIGNOFF_OUTPUTS) || status=1; \
+	python3 -m reveille.capacitance build/signoff/slice/netlists/slice.spice || status=1; \
+	echo "open items in signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+# margins are taken at 1.62 V and the hold SNM at a 0.9 V array rail, as in the specification's rows
+CROSSINGS = crossings/reveille_crossings.toml
+CROSSINGS_OUT = build/crossings
+CROSSINGS_CORES = 2
+
+crossings: netlists layout
+	@status=0; \
+	signoff sim $(CROSSINGS) row_decoder column trim_delay power_control wake -j $(CROSSINGS_CORES) \
+	    --out $(CROSSINGS_OUT)/blocks || status=1; \
+	signoff sim $(CROSSINGS) margins --samples 0 --at vdd=1.62 -j $(CROSSINGS_CORES) \
+	    --out $(CROSSINGS_OUT)/margins || status=1; \
+	signoff sim $(CROSSINGS) hold --at vret=0.9 -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT)/hold || status=1; \
+	python3 scripts/bench_times.py $(CROSSINGS_OUT)/blocks $(CROSSINGS_OUT)/margins $(CROSSINGS_OUT)/hold || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,15 +1,17 @@
 Column bit group, reads and writes of rows 0 and 1 on column 0
 .include ../circuits/bitcell.spice
 .include ../circuits/column.spice
-.include ../circuits/slice.spice
 
 * supplies
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDA vdda 0 {vdd}
 
-* selected column with the write driver and sense latch of the group
-XSLICE bl0 blb0 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b sel sel_b dl dlb d wden sae out out_b vdda vddp 0 slice
+* selected column with the write driver and sense latch of the group, as the slice's schematic
+* holds them, so that this block bench stays on schematics while the macro uses the drawn slice
+XCOL0 bl0 blb0 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b sel sel_b dl dlb vdda vddp 0 column
+XWRITE dl dlb d wden vddp 0 write_driver
+XSENSE dl dlb sae out out_b vddp 0 sense_latch
 
 * unselected columns of the group
 XCOL1 bl1 blb1 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b 0 vddp dl dlb vdda vddp 0 column
@@ -109,14 +111,14 @@ VD d_in 0 pwl(0 0 16.5n 0 {16.5n+50p} {vdd} 24.5n {vdd}
 + {24.5n+50p} 0)
 
 * checkerboard, cell (row, column) holds (row + column) mod 2, replica cells hold 0 on the rbl side
-.ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={vdd} v(xslice.xcell1.q)={vdd} v(xslice.xcell1.qb)=0
-.ic v(xslice.xcell2.q)=0 v(xslice.xcell2.qb)={vdd} v(xslice.xcell3.q)={vdd} v(xslice.xcell3.qb)=0
-.ic v(xslice.xcell4.q)=0 v(xslice.xcell4.qb)={vdd} v(xslice.xcell5.q)={vdd} v(xslice.xcell5.qb)=0
-.ic v(xslice.xcell6.q)=0 v(xslice.xcell6.qb)={vdd} v(xslice.xcell7.q)={vdd} v(xslice.xcell7.qb)=0
-.ic v(xslice.xcell8.q)=0 v(xslice.xcell8.qb)={vdd} v(xslice.xcell9.q)={vdd} v(xslice.xcell9.qb)=0
-.ic v(xslice.xcell10.q)=0 v(xslice.xcell10.qb)={vdd} v(xslice.xcell11.q)={vdd} v(xslice.xcell11.qb)=0
-.ic v(xslice.xcell12.q)=0 v(xslice.xcell12.qb)={vdd} v(xslice.xcell13.q)={vdd} v(xslice.xcell13.qb)=0
-.ic v(xslice.xcell14.q)=0 v(xslice.xcell14.qb)={vdd} v(xslice.xcell15.q)={vdd} v(xslice.xcell15.qb)=0
+.ic v(xcol0.xcell0.q)=0 v(xcol0.xcell0.qb)={vdd} v(xcol0.xcell1.q)={vdd} v(xcol0.xcell1.qb)=0
+.ic v(xcol0.xcell2.q)=0 v(xcol0.xcell2.qb)={vdd} v(xcol0.xcell3.q)={vdd} v(xcol0.xcell3.qb)=0
+.ic v(xcol0.xcell4.q)=0 v(xcol0.xcell4.qb)={vdd} v(xcol0.xcell5.q)={vdd} v(xcol0.xcell5.qb)=0
+.ic v(xcol0.xcell6.q)=0 v(xcol0.xcell6.qb)={vdd} v(xcol0.xcell7.q)={vdd} v(xcol0.xcell7.qb)=0
+.ic v(xcol0.xcell8.q)=0 v(xcol0.xcell8.qb)={vdd} v(xcol0.xcell9.q)={vdd} v(xcol0.xcell9.qb)=0
+.ic v(xcol0.xcell10.q)=0 v(xcol0.xcell10.qb)={vdd} v(xcol0.xcell11.q)={vdd} v(xcol0.xcell11.qb)=0
+.ic v(xcol0.xcell12.q)=0 v(xcol0.xcell12.qb)={vdd} v(xcol0.xcell13.q)={vdd} v(xcol0.xcell13.qb)=0
+.ic v(xcol0.xcell14.q)=0 v(xcol0.xcell14.qb)={vdd} v(xcol0.xcell15.q)={vdd} v(xcol0.xcell15.qb)=0
 .ic v(xcol1.xcell0.q)={vdd} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd}
 .ic v(xcol1.xcell2.q)={vdd} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd}
 .ic v(xcol1.xcell4.q)={vdd} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd}
@@ -154,10 +156,14 @@ VD d_in 0 pwl(0 0 16.5n 0 {16.5n+50p} {vdd} 24.5n {vdd}
 
 .csparam vdd_cs = {vdd}
 
+* The solver is KLU. The step ceiling stays at its old value, since a 2 ns ceiling
+* moved its sense and write delays by up to 13 ps. Bypass stays off.
+.option klu
+
 .control
 save v(bl0) v(blb0) v(dl) v(dlb) v(wl0) v(wl1) v(pre_b) v(sae) v(out)
 * The trailing dot on each instance lets the two loop variables join into a node name.
-set instances = ( xslice. xcol1. xcol2. xcol3. )
+set instances = ( xcol0. xcol1. xcol2. xcol3. )
 set cells = ( xcell0.q xcell1.q xcell2.q xcell3.q xcell4.q xcell5.q xcell6.q xcell7.q xcell8.q xcell9.q xcell10.q xcell11.q xcell12.q xcell13.q xcell14.q xcell15.q )
 foreach inst $instances
   foreach cell $cells
@@ -242,7 +248,7 @@ end
 * writes, word line at VDD/2 to the written cell crossing VDD/2 before the word line falls
 let write_ps = 0
 let write_ok = 1
-set written = ( xslice.xcell1.q xslice.xcell0.q )
+set written = ( xcol0.xcell1.q xcol0.xcell0.q )
 let n = 0
 foreach cell $written
   let n = n + 1
@@ -336,6 +342,7 @@ if pre_ok = 1
   echo "precharge_mv = $&precharge_mv"
   echo "precharge_ps = $&precharge_ps"
 end
+rusage all
 .endc
 
 .end

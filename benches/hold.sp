@@ -41,5 +41,6 @@ set wr_vecnames
 let step = 0.005
 dc vsweep 0 $&vret_cs $&step
 wrdata hold.txt v(x) v(q) v(qb) v(wl) v(bl)
+rusage all
 .endc
 .end

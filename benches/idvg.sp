@@ -35,5 +35,6 @@ let last = length(v(pgate)) - 1
 let pullup_ua = abs(i(vdpullup)[last]) * 1e6
 let pull_up_ratio = pullup_ua / dc1.access_ua
 print pullup_ua pull_up_ratio
+rusage all
 .endc
 .end

@@ -51,9 +51,13 @@ VVDDP_RET VDDP_RET 0 0
 * estimated load
 CLOAD_HOLD_RET HOLD_RET 0 80f
 
+* The solver is KLU. The step ceiling stays at its old value, since a 2 ns ceiling
+* left its 1.5 ns averaging windows without timepoints. Bypass stays off.
+.option klu
+
 .control
 save v(VDDP) v(PD) v(HOLD) v(xdut.ready) i(VVDD) i(VVDD_RET)
-tran 10p 20n
+tran 10p 20n 0 10p
 let half = vdd_cs/2
 let ready_level = 0.9*vdd_cs
 
@@ -130,5 +134,6 @@ if (iretention < 0) & (iretention > -1m)
   let header_leak_na = -iretention*1e9
   print header_leak_na
 end
+rusage all
 .endc
 .end

@@ -136,9 +136,13 @@ CWIRE_WL15 wl15 0 4.8f
 .csparam tramp_cs={tramp}
 .csparam tstop_cs={tstop}
 
+* The solver is KLU. The step ceiling stays at its old value, since a 2 ns ceiling
+* left its measure windows without timepoints. Bypass stays off.
+.option klu
+
 .control
 save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 10p $&tstop_cs
+tran 10p $&tstop_cs 0 10p
 
 let high_level = 0.9*vdd_cs
 let low_level = 0.1*vdd_cs
@@ -252,6 +256,7 @@ if clamp_lines = 16
   let hold_clamp_mv = clamp_worst*1000
   print hold_clamp_mv
 end
+rusage all
 .endc
 
 .end

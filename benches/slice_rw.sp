@@ -65,7 +65,7 @@ VSAE source_sae 0 pwl(0 {vdd} 17.9n {vdd} {17.9n+e} 0 20n 0 {20n+e} {vdd}
 
 .control
 save v(bl) v(blb) v(dl) v(dlb) v(wl0) v(wl15) v(sae) v(out) v(q)
-tran 5p 65n 0 2n
+tran 5p 65n 0 20p
 let half = vdd_cs/2
 
 * each read's OUT 1 ns after SAE, and its edge in between

@@ -114,10 +114,14 @@ CWIRE_OUT7 OUT7 0 2f
 * four sense-latch tails and wire, estimated load
 CLOAD_SAE7 SAE7 0 40f
 
+* The solver is KLU. The step ceiling stays at its old value, since a 2 ns ceiling
+* moved its code delays by up to 8 ps. Bypass stays off.
+.option klu
+
 .control
 save v(IN0) v(IN1) v(IN2) v(IN3) v(IN4) v(IN5) v(IN6) v(IN7)
 save v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(OUT4) v(OUT5) v(OUT6) v(OUT7) v(SAE0) v(SAE7)
-tran 1p 6n
+tran 1p 6n 0 1p
 let half = vdd_cs/2
 
 * a failed meas keeps the value set here
@@ -212,5 +216,6 @@ if found
 else
   echo trim_delay: an edge was not found, no figures printed
 end
+rusage all
 .endc
 .end

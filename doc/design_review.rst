@@ -91,3 +91,32 @@ and the test or run that covers it. Runs named here are described in the README'
        above the split lost from there to the worst corner. The model is to check dies with
        offset at one fixed code across all corners.
      - Not built yet, listed in ``signoff/pending``.
+   * - The read butterfly held its bit lines through the precharge devices alone. At
+       ss_n40C_1v62 nominal the bit line fell to 0.23 V during the sweep and RSNM read 439 mV,
+       against 370 mV with both bit lines held at VDD.
+     - serious
+     - Bench sources hold both bit lines of the open cell at VDD during the sweep, with the
+       rest of its column attached and the word line from its own row_decoder.
+     - ``margins`` at ss_n40C_1v62, nominal devices, gave 370.7 mV. A DC sweep of the same deck
+       in 2 mV steps with the bit lines held gave 370.4 mV. Over 100 samples at each of the five
+       corners at 1.62 V the least RSNM is 227.5 mV, at sf_085C_1v62 (row ``rsnm``).
+   * - The write margin was read as the level of the data-line source behind the mux (381 mV at
+       ss_n40C_1v62 nominal), where a sweep of the bit line itself flips the cell at 583 to
+       591 mV. Driving through the write driver instead lets the far bit line float and droop.
+     - serious
+     - A whole cell in a second column on the same word line starts with Q high. BL falls from
+       VDD to 0 V in 400 ns at its node while BLB is held at VDD, then BLB falls while BL is held.
+       The margin is the lesser bit-line voltage at which Q and QB cross. No write driver is
+       connected.
+     - ``margins`` at ss_n40C_1v62, nominal devices, gave 584.7 mV on BL and 589.9 mV on BLB. A
+       DC sweep of BL in 2 mV steps flipped the cell at 591 mV, so the ramp reads up to 7 mV
+       low. Over 100 samples at each of the five corners at 1.62 V the least write margin is
+       440.1 mV, at fs_n40C_1v62 (row ``write_margin``). The flip finder has unit tests in
+       ``tests/test_butterfly.py``.
+   * - The supply-current bench wrote each word with the value it already held, so no cell
+       flipped.
+     - moderate
+     - Every write stores the inverse of the word that it holds at that moment, and reads and
+       writes still alternate at 50 MHz. The reads return 0xF and 0x0 in turn.
+     - ``power`` at tt_027C_1v80, nominal devices, gave 88.9 uA with the slices as schematic
+       and 98.5 uA with the slices from their extracted layout (row ``supply_current``).

@@ -50,45 +50,37 @@ def static_noise_margin(x, left, right):
     return min(lobe_squares(x, left, right))
 
 
-def stable_states(x, left, right):
-    """Inputs of the right half (the cell's QB) at which the closed loop settles.
+def flip_level(time, bit_line, first, second, start, stop):
+    """Bit-line voltage at the first crossing of the cell's two storage nodes from start to stop.
 
-    Between sweep points the loop map is linear, and a fixed point is stable where the map
-    crosses the diagonal from above. The map is padded with one point above zero below the
-    sweep and one below zero above it, since every output lies between the rails, so that a
-    state sitting on a rail is still found."""
-    x, (left, right) = _check(x, left, right)
-    loop = np.interp(left, x, right) - x
-    span = x[-1] - x[0]
-    x = np.concatenate(([x[0] - span], x, [x[-1] + span]))
-    loop = np.concatenate(([span], loop, [-span]))
-    states = []
-    for i in range(len(x) - 1):
-        if loop[i] > 0 and loop[i + 1] <= 0:
-            t = loop[i] / (loop[i] - loop[i + 1])
-            states.append(float(min(max(x[i] + t * (x[i + 1] - x[i]), x[1]), x[-2])))
-    return states
+    The storage nodes may be given in either order. The cell must hold one state at the start
+    of the window and the other at its end, while the bit line falls."""
+    arrays = [np.asarray(values, dtype=float) for values in (time, bit_line, first, second)]
+    time, bit_line, first, second = arrays
+    if time.ndim != 1 or any(values.shape != time.shape for values in arrays):
+        raise MeasureError("time, bit line and storage nodes differ in length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise MeasureError("a write ramp holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the write ramp")
+    if time.size == 0 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the run does not cover the write ramp from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    pick = (time >= start) & (time <= stop)
+    if np.count_nonzero(pick) < 2:
+        raise MeasureError("the write ramp holds fewer than 2 points")
+    bit_line, split = bit_line[pick], first[pick] - second[pick]
+    if not bit_line[-1] < bit_line[0]:
+        raise MeasureError("the bit line does not fall over the write ramp")
+    if split[0] == 0 or np.sign(split[-1]) != -np.sign(split[0]):
+        raise MeasureError("the storage nodes do not change places over the write ramp, so the cell never flips")
+
+    i = int(np.nonzero(np.sign(split) != np.sign(split[0]))[0][0])
+    fraction = split[i - 1] / (split[i - 1] - split[i])
+    return float(bit_line[i - 1] + fraction * (bit_line[i] - bit_line[i - 1]))
 
 
-def write_margin(sweeps, supply):
-    """Highest bit-line voltage at which a cell holding Q high has only its Q-low state left.
-
-    sweeps holds (bit-line voltage, x, left, right) for each write level, in any order."""
-    if not sweeps:
-        raise MeasureError("no write sweep")
-    flipped = []
-    for level, x, left, right in sweeps:
-        states = stable_states(x, left, right)
-        if not states:
-            raise MeasureError(f"no stable state at a bit line of {level:.3f} V")
-        if all(state > supply / 2 for state in states):
-            flipped.append(level)
-    if not flipped:
-        raise MeasureError("the cell never flips over the swept bit-line range")
-    held = [level for level, *_ in sweeps if level not in flipped]
-    if not held:
-        raise MeasureError("the cell is flipped at every swept level, so the margin is off the range")
-    best = max(flipped)
-    if any(level < best for level in held):
-        raise MeasureError("the cell flips and holds again as the bit line falls")
-    return best
+def write_margin(time, first, second, ramps):
+    """The lesser flip level over the ramps, each a (bit line, start, stop) whose fall flips the cell."""
+    if not ramps:
+        raise MeasureError("no write ramp")
+    return min(flip_level(time, bit_line, first, second, start, stop) for bit_line, start, stop in ramps)

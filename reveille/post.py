@@ -108,16 +108,15 @@ def window(signals, start, stop):
 
 
 def margins():
-    signals = load(run_folder() / "margins.txt", required=["time", "v(x)", "v(q)", "v(qb)", "v(bl)", "v(dl)"])
-    read = window(signals, sweeps.READ_START, sweeps.READ_START + sweeps.READ_RAMP)
+    probes = ["v(x)", "v(q)", "v(qb)", "v(bl_write)", "v(blb_write)", "v(xclosed.q)", "v(xclosed.qb)"]
+    signals = load(run_folder() / "margins.txt", required=["time"] + probes)
+    read = window(signals, *sweeps.read_window())
     rsnm = butterfly.static_noise_margin(signals["v(x)"][read], signals["v(q)"][read], signals["v(qb)"][read])
-    levels = []
-    for k in range(sweeps.LEVELS):
-        pick = window(signals, *sweeps.write_window(k))
-        # the lowest bit-line voltage of the sweep, so the pass gate's drop never flatters the margin
-        levels.append((float(signals["v(bl)"][pick].min()), signals["v(x)"][pick], signals["v(q)"][pick],
-                       signals["v(qb)"][pick]))
-    margin = butterfly.write_margin(levels, supply())
+
+    ramps = [(signals[f"v({name})"], start, stop)
+             for name, (start, stop) in zip(["bl_write", "blb_write"], sweeps.write_windows())]
+    margin = butterfly.write_margin(signals["time"], signals["v(xclosed.q)"], signals["v(xclosed.qb)"], ramps)
+
     print_figure("rsnm_mv", rsnm * 1e3)
     print_figure("wm_mv", margin * 1e3)
 

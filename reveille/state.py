@@ -31,15 +31,17 @@ POWER_FIRST_EDGE = 20e-9
 POWER_WARM_UP = 4
 POWER_MEASURED = 8
 # read and write addresses of each pair, so that reads return 0xF and 0x0 in turn and Q toggles
-POWER_PAIRS = [(1, 0), (2, 3), (4, 5), (6, 7), (9, 8), (10, 11)]
+POWER_PAIRS = [(1, 0), (2, 3), (4, 5), (7, 6), (9, 8), (10, 11)]
 
 
 def power_cycles():
-    """Alternating reads and writes, each write storing the value its word already holds."""
+    """Alternating reads and writes from the preset checkerboard, each write storing the inverse of its word."""
+    held = {address: patterns.checkerboard_word(address) for address in range(patterns.WORDS)}
     cycles = []
     for read, write in POWER_PAIRS:
-        cycles.append(patterns.Cycle(False, read, patterns.checkerboard_word(read)))
-        cycles.append(patterns.Cycle(True, write, patterns.checkerboard_word(write)))
+        cycles.append(patterns.Cycle(False, read, held[read]))
+        held[write] ^= patterns.WORD_MASK
+        cycles.append(patterns.Cycle(True, write, held[write]))
     return cycles
 
 
@@ -85,11 +87,6 @@ def retention():
     print_figure("ivdd_ua", periphery * 1e6)
 
 
-def cell_name(column, row):
-    owner = f"xslice{column // 4}" if column % 4 == 0 else f"xcolumn{column}"
-    return f"v(xdut.{owner}.xcell{row}.q)"
-
-
 def preset_bit(column, row):
     """The checkerboard value of the cell, from the word that owns it."""
     address = row << 2 | column % 4
@@ -104,7 +101,7 @@ def wake():
     outputs = [f"v(q{i})" for i in range(4)]
     signals = load(folder / "wake.txt", required=["time", "v(pd)", "v(clk)", "v(xdut.vddp)"]
                    + outputs + word_lines)
-    cells = [cell_name(column, row) for column in range(COLUMNS) for row in range(ROWS)]
+    cells = [patterns.cell_node(column, row) for column in range(COLUMNS) for row in range(ROWS)]
     held = load(folder / "wake_cells.txt", required=["time"] + cells)
     time = signals["time"]
 
@@ -122,7 +119,7 @@ def wake():
     kept = 0
     for column in range(COLUMNS):
         for row in range(ROWS):
-            level = value_at(held["time"], held[cell_name(column, row)], end)
+            level = value_at(held["time"], held[patterns.cell_node(column, row)], end)
             kept += int((level > half) == bool(preset_bit(column, row)))
 
     problems = []

@@ -1,30 +1,25 @@
-"""Timing of the margins bench, whose transfer curves are slow transient ramps."""
+"""Timing of the margins bench, whose transfer curves and write ramps are slow transient ramps."""
 
 # ngspice under the HSPICE compatibility that signoff sets takes about ten times the iterations
 # for a DC sweep point, so the curves are swept as quasi-static ramps of a transient instead
-READ_START = 2e-9
-READ_RAMP = 100e-9
-WRITE_START = 105e-9
-WRITE_RAMP = 20e-9
-# the cell input returns to 0 V and the data line steps to its next level in this gap
-WRITE_GAP = 4e-9
-EDGE = 0.5e-9
-LEVEL_STEP = 0.01
-LEVELS = 91
+SETTLE = 2e-9
+WRITE_RAMP = 400e-9
+WRITE_RETURN = 2e-9
+WRITE_REST = 2e-9
+MAX_STEP = 2e-9
 
 
-def write_level(k):
-    return k * LEVEL_STEP
+def write_windows():
+    """Fall of BL from VDD to 0 V, then of BLB once BL is back at VDD."""
+    bl_start = SETTLE
+    blb_start = bl_start + WRITE_RAMP + WRITE_RETURN + WRITE_REST
+    return (bl_start, bl_start + WRITE_RAMP), (blb_start, blb_start + WRITE_RAMP)
 
 
-def write_window(k):
-    start = WRITE_START + k * (WRITE_RAMP + WRITE_GAP)
-    return start, start + WRITE_RAMP
+def read_window():
+    """The butterfly's sweep spans both write ramps, since the two cells share only the held word line."""
+    return SETTLE, write_windows()[1][1]
 
 
 def stop_time():
-    return write_window(LEVELS - 1)[1] + 1e-9
-
-
-def max_step():
-    return WRITE_RAMP / 80
+    return write_windows()[1][1] + WRITE_RETURN + 1e-9

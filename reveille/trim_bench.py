@@ -64,8 +64,10 @@ def deck(header, netlist, vdd):
                           waves, benches.clock_source(schedule.FIRST_EDGE, len(cycles)), trim_code=0,
                           extra=["* checkerboard preset"] + presets)
 
-    # the hierarchy is included by absolute path, since the deck runs in the run folder
-    title, rest = lines[0], [line for line in lines[1:] if line != benches.GENERATED]
+    # the hierarchy is included by absolute path, since the deck runs in the run folder, and the
+    # slice comes extracted in the netlist, so its schematic is left out
+    title, rest = lines[0], [line for line in lines[1:]
+                             if line not in (benches.GENERATED, ".include ../circuits/slice.spice")]
     rest = [f".include {ROOT / 'circuits' / line.split('/')[-1]}" if line.startswith(".include ../circuits/")
             else line for line in rest]
 
@@ -81,7 +83,7 @@ def deck(header, netlist, vdd):
     return ([title, f".include {header}", f".include {netlist}"] + rest
             + [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
                f"tran 20p {benches.ns(stop)} 0 {benches.ns(benches.MAX_STEP)}",
-               f"wrdata {TABLE} {saved}", ".endc", ".end"])
+               f"wrdata {TABLE} {saved}", benches.RUN_TIME, ".endc", ".end"])
 
 
 def environment(name):

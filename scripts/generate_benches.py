@@ -15,8 +15,13 @@ INPUTS = (["clk", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in 
 OUTPUTS = [f"q{i}" for i in range(4)]
 ROWS = 16
 COLUMNS = 16
-# a longer step limit lets the idle half of each cycle pass quickly, and edges stay within 40 ps
-MAX_STEP = 0.4e-9
+# a 2 ns step ceiling lets the idle half of each cycle pass quickly, and bit-line edges stay within 2 ps
+MAX_STEP = 2e-9
+# The retention bench keeps a 0.4 ns ceiling, because at 2 ns its quiet array-rail current read
+# 8.5 uA in place of 0.42 uA at ff_085C_1v98 and then ran away, with either solver.
+RETENTION_MAX_STEP = 0.4e-9
+# ngspice prints its run time and size at the end of the control block
+RUN_TIME = "rusage all"
 # the margins bench's cell sits on row 5, away from both ends of the decoder
 MARGIN_ROW = 5
 
@@ -68,25 +73,25 @@ def clock_source(first_edge, cycles):
 
 
 def cell_presets(word_of_address, rail):
-    """.ic lines that preset every cell to the word each address holds."""
+    """.ic lines that preset every cell to the word each address holds.
+
+    Only Q is preset and the cell's own loop sets QB, because each .ic node adds to the cost
+    of every operating-point iteration over the whole netlist."""
     lines = []
     for address in range(patterns.WORDS):
         row, select = address >> 2, address & 3
         word = word_of_address(address)
         for b in range(4):
             column = 4 * b + select
-            owner = f"xslice{b}" if select == 0 else f"xcolumn{column}"
-            one = patterns.bit(word, b)
-            q, qb = (rail, "0") if one else ("0", rail)
-            lines.append(f".ic v(xdut.{owner}.xcell{row}.q)={q} v(xdut.{owner}.xcell{row}.qb)={qb}")
+            level = rail if patterns.bit(word, b) else "0"
+            lines.append(f".ic {patterns.cell_node(column, row)}={level}")
     return lines
 
 
 def cell_nodes():
     nodes = []
     for column in range(COLUMNS):
-        owner = f"xslice{column // 4}" if column % 4 == 0 else f"xcolumn{column}"
-        nodes += [f"v(xdut.{owner}.xcell{row}.q)" for row in range(ROWS)]
+        nodes += [patterns.cell_node(column, row) for row in range(ROWS)]
     return nodes
 
 
@@ -97,6 +102,7 @@ def macro(title, waves, clock, trim_code=1, pd_wave="0", vdda="{vdd}", extra=())
               "VVDD vdd 0 {vdd}", f"VVDDA vdda 0 {vdda}", "VBENCH bench 0 {vdd}", "",
               "* macro",
               "XDUT " + " ".join(INPUTS + OUTPUTS) + " vdd vdda 0 reveille_ram", "",
+              "* solver, with bypass left off since it moves a bit-line edge", ".option klu", "",
               "* inputs through two inverter stages"]
     sources = dict(waves)
     sources["clk"] = clock
@@ -126,7 +132,7 @@ def access_bench(title, cycles, table):
         "v(xdut.xreplica.rbl)", "v(xdut.bl1)", "v(xdut.blb1)", "v(xdut.pre_b)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes), f"tran 20p {ns(stop)} 0 {ns(MAX_STEP)}",
-              f"wrdata {table} " + " ".join(probes), ".endc", ".end"]
+              f"wrdata {table} " + " ".join(probes), RUN_TIME, ".endc", ".end"]
     return lines
 
 
@@ -147,10 +153,10 @@ def retention_state(rail):
     return lines
 
 
-def supplies_and(probes, stop, table):
+def supplies_and(probes, stop, table, max_step=MAX_STEP):
     return [".control", "set wr_singlescale", "set wr_vecnames",
-            "save " + " ".join(probes), f"tran 20p {ns(stop)} 0 {ns(MAX_STEP)}",
-            f"wrdata {table} " + " ".join(probes), ".endc", ".end"]
+            "save " + " ".join(probes), f"tran 20p {ns(stop)} 0 {ns(max_step)}",
+            f"wrdata {table} " + " ".join(probes), RUN_TIME, ".endc", ".end"]
 
 
 def retention_bench():
@@ -158,7 +164,7 @@ def retention_bench():
                   still_inputs(), "0", pd_wave="{vdd}", vdda="{vret}",
                   extra=["* retention state"] + retention_state("{vret}") + [""])
     probes = ["i(vvdda)", "i(vvdd)", "v(xdut.vddp)"]
-    return lines + supplies_and(probes, state.RETENTION_STOP, "retention.txt")
+    return lines + supplies_and(probes, state.RETENTION_STOP, "retention.txt", RETENTION_MAX_STEP)
 
 
 def wake_bench():
@@ -179,7 +185,7 @@ def wake_bench():
     return lines + [".control", "set wr_singlescale", "set wr_vecnames",
                     "save " + " ".join(probes + cells), f"tran 20p {ns(stop)} 0 {ns(MAX_STEP)}",
                     "wrdata wake.txt " + " ".join(probes),
-                    "wrdata wake_cells.txt " + " ".join(cells), ".endc", ".end"]
+                    "wrdata wake_cells.txt " + " ".join(cells), RUN_TIME, ".endc", ".end"]
 
 
 def power_bench():
@@ -200,25 +206,19 @@ def points_text(points):
 
 
 def margin_waves():
-    """The cell input ramps once for the read butterfly, then once at each data-line level."""
-    sweep = [(0, "0"), (sweeps.READ_START, "0"), (sweeps.READ_START + sweeps.READ_RAMP, "{vdd}"),
-             (sweeps.READ_START + sweeps.READ_RAMP + 2 * sweeps.EDGE, "0")]
-    data_line = [(0, "{vdd}"), (sweeps.WRITE_START - sweeps.WRITE_GAP / 2, "{vdd}")]
-    for k in range(sweeps.LEVELS):
-        start, stop = sweeps.write_window(k)
-        level = f"{sweeps.write_level(k):.3f}"
-        data_line += [(data_line[-1][0] + sweeps.EDGE, level), (stop + sweeps.WRITE_GAP / 2, level)]
-        sweep += [(start, "0"), (stop, "{vdd}"), (stop + 2 * sweeps.EDGE, "0")]
-    switch = sweeps.READ_START + sweeps.READ_RAMP + 2 * sweeps.EDGE
-    write_on = [(0, "0"), (switch, "0"), (switch + sweeps.EDGE, "{vdd}")]
-    write_off = [(0, "{vdd}"), (switch, "{vdd}"), (switch + sweeps.EDGE, "0")]
-    return {"sweep": sweep, "data_line": data_line[:-1], "write_on": write_on, "write_off": write_off}
+    """The open cell's input ramps once for the butterfly, and each bit line of the closed cell falls once."""
+    read_start, read_stop = sweeps.read_window()
+    sweep = [(0, "0"), (read_start, "0"), (read_stop, "{vdd}")]
+    falls = {}
+    for name, (start, stop) in zip(["bl", "blb"], sweeps.write_windows()):
+        falls[name] = [(0, "{vdd}"), (start, "{vdd}"), (stop, "0"), (stop + sweeps.WRITE_RETURN, "{vdd}")]
+    return {"sweep": sweep, **falls}
 
 
 def margins_bench():
     waves = margin_waves()
-    cells = [f"XCELL{row} bl blb wl{row} vdda 0 bitcell" for row in range(ROWS) if row != MARGIN_ROW]
     word_lines = " ".join(f"wl{row}" for row in range(ROWS))
+    selected = f"wl{MARGIN_ROW}"
     lines = ["margins: read butterfly and write margin of the selected cell on its own row and column",
              GENERATED,
              ".include ../circuits/row_decoder.spice",
@@ -233,30 +233,38 @@ def margins_bench():
     lines += ["VWLEN wlen 0 {vdd}",
               f"XDECODER ra0 ra1 ra2 ra3 wlen 0 {word_lines} vddp 0 row_decoder",
               "",
-              "* selected cell as two halves whose inputs are both driven by the sweep",
+              "* The butterfly needs the cell's loop cut and the write needs it closed, so each has its",
+              "* own column on the selected word line, as two cells of one row in the array. Both run at",
+              "* once, since the flip moves the driven word line by about 2 mV.",
+              "",
+              "* open cell, both halves driven by the sweep, bit lines held at VDD",
               f"VSWEEP x 0 {points_text(waves['sweep'])}",
-              f"XLEFT x q bl wl{MARGIN_ROW} vdda 0 bitcell_half",
-              f"XRIGHT x qb blb wl{MARGIN_ROW} vdda 0 bitcell_half",
+              f"XLEFT x q bl_read {selected} vdda 0 bitcell_half",
+              f"XRIGHT x qb blb_read {selected} vdda 0 bitcell_half",
+              "VBL_READ bl_read 0 {vdd}",
+              "VBLB_READ blb_read 0 {vdd}",
               "",
-              "* rest of its own column"]
-    lines += cells
-    lines += ["XPRECHARGE bl blb pre_b vddp precharge",
-              "XMUX bl blb dl dlb sel sel_b vddp 0 mux_leg",
-              "",
-              "* column controls: precharge holds the bit lines for the read, the mux drives them for the writes",
-              f"VPRE pre_b 0 {points_text(waves['write_on'])}",
-              f"VSEL sel 0 {points_text(waves['write_on'])}",
-              f"VSELB sel_b 0 {points_text(waves['write_off'])}",
-              "",
-              "* data lines, the bit line's level for each write sweep",
-              f"VDL dl 0 {points_text(waves['data_line'])}",
-              "VDLB dlb 0 {vdd}",
-              "",
-              ".control",
+              "* closed cell holding Q high, BL falls to flip it and BLB falls to flip it back",
+              f"XCLOSED bl_write blb_write {selected} vdda 0 bitcell",
+              ".ic v(xclosed.q)={vdd} v(xclosed.qb)=0",
+              f"VBL_WRITE bl_write 0 {points_text(waves['bl'])}",
+              f"VBLB_WRITE blb_write 0 {points_text(waves['blb'])}",
+              ""]
+    for column in ["read", "write"]:
+        lines.append(f"* rest of the {column} column, precharge and mux leg off, data lines at VDD")
+        lines += [f"X{column.upper()}{row} bl_{column} blb_{column} wl{row} vdda 0 bitcell"
+                  for row in range(ROWS) if row != MARGIN_ROW]
+        lines += [f"XPRECHARGE_{column.upper()} bl_{column} blb_{column} vddp vddp precharge",
+                  f"XMUX_{column.upper()} bl_{column} blb_{column} vddp vddp 0 vddp vddp 0 mux_leg",
+                  ""]
+    probes = "v(x) v(q) v(qb) v(bl_write) v(blb_write) v(xclosed.q) v(xclosed.qb)"
+    lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran {ns(sweeps.max_step())} {ns(sweeps.stop_time())} 0 {ns(sweeps.max_step())}",
-              "wrdata margins.txt v(x) v(q) v(qb) v(bl) v(dl)",
+              f"save {probes}",
+              f"tran {ns(sweeps.MAX_STEP)} {ns(sweeps.stop_time())} 0 {ns(sweeps.MAX_STEP)}",
+              f"wrdata margins.txt {probes}",
+              RUN_TIME,
               ".endc",
               ".end"]
     return lines

@@ -1,10 +1,17 @@
-import random
+import os
+import pathlib
+import shutil
+import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
-from reveille.butterfly import lobe_squares, stable_states, static_noise_margin, write_margin
+from reveille import post
+from reveille.butterfly import flip_level, lobe_squares, static_noise_margin, write_margin
 from reveille.waveform import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 VDD = 1.8
 SWEEP = np.linspace(0.0, VDD, 181)
@@ -54,39 +61,111 @@ class StaticNoiseMarginTest(unittest.TestCase):
                 static_noise_margin(x, left, right)
 
 
-def write_sweeps(levels, low=0.0, high=VDD):
-    """A cell holding Q high, with the bit line at each level capping Q at the level plus 0.25 V.
-
-    The state with QB low survives while the cap lies above the right half's 0.9 V trip
-    point, so the cell flips for every level below 0.65 V."""
-    curve = inverter(SWEEP, 0.6, 1.2, low, high)
-    return [(level, SWEEP, np.minimum(curve, level + 0.25), curve) for level in levels]
+RAMP = 400e-9
+EDGE = 1e-9
 
 
-LEVELS = [round(0.1 * step, 1) for step in range(1, 11)]
+def write_run(bl_flip, blb_flip, flip_back=True):
+    """A closed cell under a fall of BL and then of BLB, each from VDD to 0 V in RAMP.
+
+    Q starts high, falls through VDD/2 in one EDGE when BL reaches bl_flip, and rises back
+    when BLB reaches blb_flip. Every signal is linear between the grid's points, so the
+    crossings land exactly on those bit-line voltages."""
+    time = np.linspace(0.0, 2 * RAMP, 8001)
+    on_bl = time <= RAMP
+    bl = np.where(on_bl, VDD * (1 - time / RAMP), VDD)
+    blb = np.where(on_bl, VDD, VDD * (2 - time / RAMP))
+    fall = RAMP * (1 - bl_flip / VDD)
+    rise = RAMP * (2 - blb_flip / VDD)
+    q = VDD * (1 - np.clip(0.5 + (time - fall) / EDGE, 0, 1))
+    if flip_back:
+        q += VDD * np.clip(0.5 + (time - rise) / EDGE, 0, 1)
+    return time, bl, blb, q, VDD - q
+
+
+BL_WINDOW = (0.0, RAMP)
+BLB_WINDOW = (RAMP, 2 * RAMP)
+
+
+class FlipLevelTest(unittest.TestCase):
+    def test_flip_level(self):
+        time, bl, blb, q, qb = write_run(0.6, 0.45)
+        self.assertAlmostEqual(flip_level(time, bl, q, qb, *BL_WINDOW), 0.6, delta=1e-3)
+        self.assertAlmostEqual(flip_level(time, blb, q, qb, *BLB_WINDOW), 0.45, delta=1e-3)
+
+    def test_storage_nodes_in_both_orders(self):
+        time, bl, blb, q, qb = write_run(0.6, 0.45)
+        self.assertAlmostEqual(flip_level(time, bl, qb, q, *BL_WINDOW), 0.6, delta=1e-3)
+        self.assertAlmostEqual(flip_level(time, blb, qb, q, *BLB_WINDOW), 0.45, delta=1e-3)
+
+    def test_never_flips(self):
+        time, bl, _, _, _ = write_run(0.6, 0.45)
+        held = np.full_like(time, VDD)
+        with self.assertRaises(MeasureError):
+            flip_level(time, bl, held, VDD - held, *BL_WINDOW)
+
+    def test_flips_and_returns(self):
+        # the cell flips at 0.6 V and back at 0.3 V within the same fall, so it ends where it began
+        time, bl, _, q, _ = write_run(0.6, 0.45)
+        back = RAMP * (1 - 0.3 / VDD)
+        q = q + VDD * np.clip(0.5 + (time - back) / EDGE, 0, 1) * (time <= RAMP)
+        with self.assertRaisesRegex(MeasureError, "never flips"):
+            flip_level(time, bl, q, VDD - q, *BL_WINDOW)
+
+    def test_bit_line_held(self):
+        time, _, blb, q, qb = write_run(0.6, 0.45)
+        with self.assertRaises(MeasureError):
+            flip_level(time, blb, q, qb, *BL_WINDOW)
+
+    def test_window_outside_the_run(self):
+        time, bl, _, q, qb = write_run(0.6, 0.45)
+        with self.assertRaises(MeasureError):
+            flip_level(time, bl, q, qb, 0.0, 3 * RAMP)
+
+    def test_garbled_ramps(self):
+        time, bl, _, q, qb = write_run(0.6, 0.45)
+        with_nan = q.copy()
+        with_nan[100] = np.nan
+        backwards = time.copy()
+        backwards[10], backwards[11] = backwards[11], backwards[10]
+        cases = {
+            "storage node not finite": (time, bl, with_nan, qb),
+            "time runs backwards": (backwards, bl, q, qb),
+            "lengths differ": (time, bl[:-1], q, qb),
+            "empty": (time[:0], bl[:0], q[:0], qb[:0]),
+        }
+        for name, (t, bit_line, first, second) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                flip_level(t, bit_line, first, second, *BL_WINDOW)
 
 
 class WriteMarginTest(unittest.TestCase):
-    def test_flip_level(self):
-        # curves 1 mV inside the rails, as a simulator gives them
-        sweeps = write_sweeps(LEVELS, low=0.001, high=VDD - 0.001)
-        random.Random(5).shuffle(sweeps)
-        self.assertAlmostEqual(write_margin(sweeps, VDD), 0.6)
+    def test_lesser_side_in_both_orders(self):
+        for bl_flip, blb_flip in [(0.45, 0.6), (0.6, 0.45)]:
+            time, bl, blb, q, qb = write_run(bl_flip, blb_flip)
+            ramps = [(bl, *BL_WINDOW), (blb, *BLB_WINDOW)]
+            for order in (ramps, ramps[::-1]):
+                with self.subTest(bl=bl_flip, blb=blb_flip, first=order[0][1]):
+                    self.assertAlmostEqual(write_margin(time, q, qb, order), 0.45, delta=1e-3)
 
-    def test_never_flips(self):
+    def test_one_side_never_flips_back(self):
+        time, bl, blb, q, qb = write_run(0.6, 0.45, flip_back=False)
         with self.assertRaises(MeasureError):
-            write_margin(write_sweeps([0.7, 0.8, 0.9, 1.0, 1.2, 1.5]), VDD)
+            write_margin(time, q, qb, [(bl, *BL_WINDOW), (blb, *BLB_WINDOW)])
 
-    def test_flipped_everywhere(self):
+    def test_no_ramp(self):
+        time, _, _, q, qb = write_run(0.6, 0.45)
         with self.assertRaises(MeasureError):
-            write_margin(write_sweeps([0.1, 0.2, 0.3], low=0.001, high=VDD - 0.001), VDD)
+            write_margin(time, q, qb, [])
 
-    def test_states_on_the_rails(self):
-        curve = inverter(SWEEP, 0.6, 1.2)
-        np.testing.assert_allclose(stable_states(SWEEP, curve, curve), [0.0, VDD], atol=1e-9)
 
-    def test_flip_level_with_curves_on_the_rails(self):
-        self.assertAlmostEqual(write_margin(write_sweeps(LEVELS), VDD), 0.6)
+class MarginsTableTest(unittest.TestCase):
+    def test_table_without_the_bit_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(CASES / "margins_no_bit_line.txt", pathlib.Path(folder) / "margins.txt")
+            with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.62"}), \
+                    self.assertRaisesRegex(MeasureError, "v\\(bl_write\\)"):
+                post.margins()
 
 
 if __name__ == "__main__":

@@ -11,8 +11,10 @@ point of this deck took about 33 Newton iterations instead of about 2.4 (10,858 
 for the 325 points of the read sweep, the same deck run with and without that one line of the
 start-up file). Solver options in the deck did not change the count.
 
-Fix. The curves are swept as quasi-static ramps of one transient: 100 ns for the read
-butterfly, then 20 ns at each of 91 bit-line levels 10 mV apart. The transient keeps its
-continuation from step to step, so a sample runs in about 10 s. On two samples at
-tt_027C_1v80 the ramps gave the same RSNM and write margin as the DC sweeps within 0.2 mV.
-The step between bit-line levels sets the write margin's resolution.
+Fix. The curves are swept as quasi-static ramps of one transient, which keeps its continuation
+from step to step. The bench first took the butterfly from a 100 ns ramp and the write margin
+from 20 ns ramps at 91 bit-line levels 10 mV apart, about 10 s a sample. It now sweeps the open
+cell's input over 804 ns while a second column on the same word line ramps each bit line of a
+closed cell from VDD to 0 V in 400 ns, about 2.2 s of ngspice CPU a sample. At ss_n40C_1v62
+nominal the ramps gave 370.7 mV RSNM against 370.4 mV from a DC sweep in 2 mV steps, and a write
+margin of 584.7 mV against a DC flip at about 591 mV.

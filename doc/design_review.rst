@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any circuit was designed, and a second
 review of the plan followed. The table keeps each failing case that held, its severity, the fix
-and the test or run that covers it. Runs named here are described in the README's results.
+and the test or run that covers it. A run named here without more is the clean-clone ``make check``
+whose figures the README's results give.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,7 @@ and the test or run that covers it. Runs named here are described in the README'
      - moderate
      - Only checkerboard and address write the array, the rest preset the cells with ``.ic``,
        and the plan was set from a timed 16-cycle run.
-     - Timed run in the README, bench wall times printed by ``make check``.
+     - Timed run in the README, bench run times printed by ``make check``.
    * - The input latches reopened at the CLK fall while a write still drove the cell, so data
        launched from rising-edge flip-flops could overwrite the word being written.
      - serious
@@ -120,3 +121,21 @@ and the test or run that covers it. Runs named here are described in the README'
        writes still alternate at 50 MHz. The reads return 0xF and 0x0 in turn.
      - ``power`` at tt_027C_1v80, nominal devices, gave 88.9 uA with the slices as schematic
        and 98.5 uA with the slices from their extracted layout (row ``supply_current``).
+   * - CI took 83 to 93 of the 120 minutes a landing allows, with about 35,000 s of run time,
+       before the layout, model and logic. A 2-core machine could not have finished it.
+     - serious
+     - ``.option klu`` and a 2 ns step ceiling in the macro's transient decks, one slow ramp a
+       side for the write margin in place of 91 stepped levels, Q alone preset in the benches
+       that start from a preset state, and every run's time printed from ngspice's ``rusage``.
+     - The clean-clone ``make check`` summed 9,023 s over 553 runs, within the 11,000 s ceiling
+       and 1,023 s over the 8,000 s aim, and its longest run took 1,280 s. ``.ci/run`` took 22
+       minutes on 8 cores. ``tests/test_bench_times.py`` covers the reading of the run times.
+   * - An ABBA input pair with dummies at its ends puts both A drains on the outer diffusions, so
+       XA carries about 1.1 fF more than XB, which moved the latch's trip by about 70 mV at tt.
+     - serious
+     - Each letter is two fingers around a shared drain with TAIL on its outer diffusions, the
+       row reads A A B B B B A A, and each end carries a dummy with TAIL on both sides and its
+       gate on TAIL. DL and DLB are drawn as a mirrored pair.
+     - ``slice`` sign-off (DRC, LVS, ``slice_rw`` at every corner). The extracted XA and XB
+       differ by 0.30 % and DL and DLB by 0.25 %, printed by ``make check`` from the slice's
+       parasitic netlist.

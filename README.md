@@ -42,39 +42,44 @@ benches) after the rising edge.
 
 ## Results
 
-All figures below come from the schematic with estimated wire loads and nominal devices,
-except the margins, which are the least of 100 mismatch samples at each corner. No block is
-drawn yet, so no figure comes from an extracted layout. Every figure was printed by the bench
-named in its row during one `make check` on a clean clone, which is the run that `.ci/run`
-makes.
+Every figure below was printed by the bench named in its row during one `make check` on a clean
+clone of commit eec91da, the run that `.ci/run` makes, on a machine with 8 cores. The four slices
+of the macro are simulated from their extracted layout (capacitance only) and the rest of the
+macro from the schematic with estimated wire loads, which the Source column calls "macro". The
+margins are the least of 100 mismatch samples at each corner, on the schematic cell. Every
+other figure comes from nominal devices.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Bench |
-|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | checkerboard |
-| Access time, worst read (ns) | 5.0 | 1.17 | 1.69 | 0.92 | 1.41 | 1.40 | checkerboard |
-| RSNM at 1.62 V, least of 100 samples (mV) | 90 | 352 | 400 | 316 | 323 | 376 | margins |
-| Write margin at 1.62 V, least of 100 samples (mV) | 250 | 371 | 354 | 380 | 431 | 306 | margins |
-| Bit-line split at SAE after trim (mV) | 120 | 1650 | 1544 | 1775 | 1527 | 1471 | trim |
-| Wake-up to first correct read (ns) | 20 | 13.1 | 13.7 | 12.9 | 13.3 | 13.4 | wake |
-| Cells kept through wake-up | 256 | 256 | 256 | 256 | 256 | 256 | wake |
-| Array-rail current in retention (uA) | 4 | | | 0.42 | | | retention |
-| Supply current at 50 MHz (uA) | 150 | 86.7 | | | | | power |
-| Hold SNM at 0.9 V, stretch (mV) | 80 | 384 | 402 | 355 | 353 | 336 | hold |
-| Address pass, bits correct | 256 | 256 | | | | | address |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | macro | checkerboard |
+| Access time, worst read (ns) | 5.0 | 1.27 | 1.89 | 1.00 | 1.56 | 1.57 | macro | checkerboard |
+| RSNM at 1.62 V, least of 100 samples (mV) | 90 | 297 | 323 | 264 | 228 | 355 | schematic | margins |
+| Write margin at 1.62 V, least of 100 samples (mV) | 250 | 547 | 522 | 569 | 651 | 440 | schematic | margins |
+| Bit-line split at SAE after trim (mV) | 120 | 1582 | 1484 | 1703 | 1452 | 1379 | macro | trim |
+| Wake-up to first correct read (ns) | 20 | 13.1 | 13.7 | 12.9 | 13.5 | 13.4 | macro | wake |
+| Cells kept through wake-up | 256 | 256 | 256 | 256 | 256 | 256 | macro | wake |
+| Array-rail current in retention (uA) | 4 | | | 0.42 | | | macro | retention |
+| Supply current at 50 MHz (uA) | 150 | 98.5 | | | | | macro | power |
+| Hold SNM at 0.9 V, stretch (mV) | 80 | 384 | 402 | 355 | 353 | 336 | schematic | hold |
+| Address pass, bits correct | 256 | 256 | | | | | macro | address |
+| Slice alone, reads correct | 4 | 4 | 4 | 4 | 4 | 4 | extracted slice | slice_rw |
 
-The trim search returns code 1 at every corner, because a nominal die reads at every code.
-The split at SAE is near the rail at every code. Over all codes and corners the trim bench
-gives a split of 660 to 860 mV at the replica trip and 1440 to 1890 mV at SAE.
+The read butterfly holds both bit lines at VDD with bench sources while the rest of the column
+stays attached. The write margin ramps one bit line of a closed cell from VDD to 0 V in 400 ns at
+its own node while the other is held at VDD, and reports the bit line's voltage where the
+storage nodes cross. Both sides are ramped and the lesser is reported. At ss_n40C_1v62 on
+nominal devices the bench gives 370.7 mV RSNM and 584.7 mV write margin, against 370.4 mV and
+about 591 mV from DC sweeps of the same deck in 2 mV steps.
 
-The checkerboard bench records the bit lines of column 1 only, so the read of word 1 is the
-one whose own bit line is in its waveform table. The figures of this paragraph were
-interpolated from that table, at each corner of the run above, at the VDD/2 crossings of RBL
-and of the trip inverter's output. No bench prints them. When RBL crosses VDD/2 the falling bit
-line is 0.27 to 0.41 V below VDD, near the VDD/8 of the budget. The trip inverter switches 49
-to 117 ps later, and by then the bit line is 0.92 to 1.13 V below VDD. The bit line falls at
-6.8 to 14 mV/ps between 90 % and 50 % of VDD and still at 4.2 to 7.8 mV/ps over the first
-100 ps after the trip, against the 1.5 to 3 mV/ps that the budget assumed. The trim's range in
-picoseconds is therefore not yet set against the sense latch's offset.
+The trim search returns code 1 at every corner, because a nominal die reads at every code. Over
+all codes and corners the trim bench gives a split of 549 to 702 mV at the replica trip and
+1347 to 1837 mV at SAE, so on this 16-row bit line no code decides a read. The supply-current
+bench writes the inverse of each word it holds, and reads alternate between 0xF and 0x0. With
+the slices as schematic it read 88.9 uA at tt_027C_1v80, so the extracted slices add about
+10 uA.
+
+The corners crossed outside CI (`make crossings`) are recorded in doc/corner_crossings.rst.
+Every block works and meets its rows there.
 
 ### Access path at the first read
 
@@ -83,39 +88,81 @@ previous one.
 
 | Stage (ns) | Budget at ss | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 |
 |---|---|---|---|---|---|---|
-| CLK to WLEN | 0.35 | 0.22 | 0.33 | 0.18 | 0.27 | 0.27 |
-| WLEN to word line | 0.85 | 0.23 | 0.34 | 0.18 | 0.29 | 0.27 |
-| Word line to replica bit line at VDD/2 | 0.60 | 0.06 | 0.09 | 0.04 | 0.06 | 0.08 |
-| Replica bit line to SAE, code 1 | 0.60 | 0.34 | 0.47 | 0.27 | 0.40 | 0.38 |
+| CLK to WLEN | 0.35 | 0.22 | 0.33 | 0.18 | 0.26 | 0.27 |
+| WLEN to word line | 0.85 | 0.23 | 0.35 | 0.19 | 0.29 | 0.28 |
+| Word line to replica bit line at VDD/2 | 0.60 | 0.05 | 0.09 | 0.04 | 0.06 | 0.08 |
+| Replica bit line to SAE, code 1 | 0.60 | 0.37 | 0.51 | 0.29 | 0.44 | 0.41 |
 
-### CPU time
+### Slice layout
 
-A 16-cycle run of the macro at ss_n40C_1v62 took 171 s of CPU on a lightly loaded machine.
-Under load, with four other simulations running, the same deck took 235 s to expand and parse
-the netlist and 113 s for the transient, about 7 s a cycle. The plan of the CI run was set from
-it. Only the checkerboard and the address pass write the array, and every other whole-macro
-bench presets the cells.
+The column slice (16 cells, precharge and equaliser, one mux leg, the write driver and the sense
+latch) is drawn by `layout/slice.tcl` and passes the kit's KLayout DRC deck and Magic's full
+rules with no error, and LVS with 128 devices and 31 ports matched. The sense latch's input pair
+is a common-centroid row of A A B B B B A A fingers, each letter two fingers around a shared
+drain with TAIL outside, and a dummy finger at each end with TAIL on both sides.
 
-The table gives the wall time of each bench in the `make check` run of the results above, with
-up to eight single-threaded simulations sharing the machine's eight cores. The sign-off of the
-rows took 5528 s and the planted fault 63 s, and the whole CI run on a clean clone took 93
-minutes, well over the 30 minutes aimed at. The checkerboard at five corners is the longest
-part.
+| Figure | Value |
+|---|---|
+| Slice | 8.89 um by 64.83 um, 576.34 um2 |
+| Bit cell | 7.4 um by 1.8 um, 13.32 um2, column pitch 7.4 um, row pitch 1.8 um |
 
-| Bench | Runs | Longest run (s) | All runs (s) |
+The VDDP straps stand 0.745 um outside the column pitch on each side. Nothing abuts the slice
+while the other twelve columns stay schematic, but a drawn neighbour would need them moved.
+`make check` prints the extracted wiring capacitance of the matched nets, each net's capacitance
+to VSS and to every other net counted in full (device junctions and gates are not included).
+
+| Net | To VSS (fF) | Coupling (fF) | Total (fF) |
 |---|---|---|---|
-| checkerboard | 5 | 3297 | 15676 |
-| margins | 500 | 55 | 14166 |
-| trim | 5 | 582 | 1910 |
-| address | 1 | 1627 | 1627 |
-| wake | 5 | 135 | 425 |
-| power | 1 | 488 | 488 |
-| row_decoder | 5 | 89 | 336 |
-| column | 5 | 44 | 213 |
-| retention | 1 | 60 | 60 |
-| trim_delay | 5 | 14 | 59 |
-| power_control | 5 | 3 | 12 |
-| hold | 5 | 2 | 8 |
+| BL | 2.203 | 3.197 | 5.400 |
+| BLB | 2.110 | 3.275 | 5.384 |
+| DL | 2.379 | 3.023 | 5.402 |
+| DLB | 2.343 | 3.072 | 5.416 |
+| XA | 0.535 | 3.068 | 3.603 |
+| XB | 0.532 | 3.060 | 3.592 |
+
+BL and BLB differ by 0.28 %, DL and DLB by 0.25 % and XA and XB by 0.30 %, against the 5 % that
+the layout must keep.
+
+![slice layout](doc/slice_layout.png)
+
+### Run time
+
+`make check` prints, for every bench, its runs, its longest run, the sum of its runs and its peak
+memory, as ngspice's own `rusage` reports them. ngspice 45 here prints the elapsed time of a run
+and no CPU time. It equals the CPU time only while each run has a core to itself, which holds
+when signoff runs as many simulations as there are cores. The architecture's CI budget holds the
+sum at most 11,000 s, aims at 8,000 s, and holds every run within 30 minutes.
+
+| Bench | Runs | Longest run (s) | All runs (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| checkerboard | 5 | 1279.5 | 6035.9 | 2037 |
+| margins | 500 | 3.7 | 1151.6 | 337 |
+| trim | 5 | 137.2 | 580.9 | 2031 |
+| address | 1 | 571.5 | 571.5 | 2033 |
+| wake | 5 | 39.2 | 154.9 | 2031 |
+| row_decoder | 5 | 29.4 | 138.2 | 576 |
+| planted fault row_decoder_a3_low | 5 | 26.9 | 130.0 | 576 |
+| column | 5 | 19.2 | 87.0 | 716 |
+| power | 1 | 86.1 | 86.1 | 2030 |
+| trim_delay | 5 | 7.3 | 35.9 | 227 |
+| retention | 1 | 18.8 | 18.8 | 2030 |
+| slice_rw | 5 | 3.9 | 18.3 | 158 |
+| power_control | 5 | 1.8 | 8.3 | 141 |
+| hold | 5 | 1.2 | 5.7 | 109 |
+| All benches | 553 | 1279.5 | 9023.2 | |
+
+The sum of 9,023 s is within the ceiling and 1,023 s over the aim. The checkerboard at five
+corners takes two thirds of it, at about 4.7 s a cycle of the whole macro, and its 256 cycles
+are the specification's pattern. The longest run, the checkerboard at ss_n40C_1v62, took 21
+minutes. A margins sample took 2.3 s on average and 3.7 s at the most with eight runs sharing
+the cores. The whole `.ci/run` took 1,332 s (22 minutes) on 8 cores. A 2-core machine was not tried. From the
+sum it would take about 80 minutes of the 120 that a landing allows.
+
+The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
+keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.
+The block benches keep their own ceilings with KLU, because a 2 ns ceiling left measure windows
+without time points. The macro benches that start from a preset state preset only Q of each
+cell, which halved the cost of their operating point.
 
 ## Running it
 
@@ -128,15 +175,20 @@ into `doc/checkerboard_tt.png`. The second runs the tests and the whole sign-off
 
 `make check` regenerates the typed-out netlists and decks and fails if they differ from the
 committed ones, runs the unit tests of the measurement code (`python3 -m unittest discover -s
-tests -t .`), then runs `signoff run` on each configuration in `signoff/`, prints each bench's
-wall time and lists `signoff/pending`. `.ci/run` installs the distribution packages it needs and
+tests -t .`), builds the slice's GDS from `layout/slice.tcl` with Magic, then runs `signoff run`
+on each configuration in `signoff/`. It prints each bench's run time, the slice's matched-net
+capacitances and `signoff/pending`. `.ci/run` installs the distribution packages it needs and
 calls `make check`.
+
+`make crossings` runs each block's shortest bench once at the corners that cross the supply and
+temperature ranges, from `crossings/reveille_crossings.toml`. CI does not run it.
 
 ## Tools
 
-The project needs ngspice, GNU make, Python 3 with venv, and `signoff`, the sign-off command
-that judges every bench against the specification's rows. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+The project needs ngspice, Magic, GNU make, Python 3 with venv, and `signoff`, the sign-off
+command that judges every bench against the specification's rows and runs the slice's DRC
+(KLayout and Magic) and LVS (Magic and netgen). Only a last line of `SIGNOFF PASS` from `signoff
+run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. The Python packages (NumPy and Matplotlib) are installed by the Makefile into
 `build/venv`.
 
@@ -145,8 +197,10 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fail
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE. `column`, `slice` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
-| `benches/` | ngspice decks. `checkerboard`, `address` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
-| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square, the trim procedure. |
+| `layout/` | `slice.tcl`, the Magic script that draws the column slice. Its GDS is built, never committed. |
+| `benches/` | ngspice decks. `checkerboard`, `address`, `margins` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
+| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the trim procedure, the slice's capacitance report. |
 | `tests/` | Unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`. |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list. |
-| `doc/` | Design review, cell sizing, notes on design failures and the plots. |
+| `signoff/` | The sign-off configurations of the macro and the slice, the copies of the locked limits and the pending list. |
+| `crossings/` | The configuration of the crossing corners, outside CI. |
+| `doc/` | Design review, cell sizing, corner crossings, notes on design failures and the plots. |

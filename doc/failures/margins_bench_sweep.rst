@@ -16,5 +16,5 @@ from step to step. The bench first took the butterfly from a 100 ns ramp and the
 from 20 ns ramps at 91 bit-line levels 10 mV apart, about 10 s a sample. It now sweeps the open
 cell's input over 804 ns while a second column on the same word line ramps each bit line of a
 closed cell from VDD to 0 V in 400 ns, about 2.2 s of ngspice CPU a sample. At ss_n40C_1v62
-nominal the ramps gave 370.7 mV RSNM against 370.4 mV from a DC sweep in 2 mV steps, and a write
+on the schematic cell with nominal devices the ramps gave 370.7 mV RSNM against 370.4 mV from a DC sweep in 2 mV steps, and a write
 margin of 584.7 mV against a DC flip at about 591 mV.

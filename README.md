@@ -108,6 +108,9 @@ drain with TAIL outside, and a dummy finger at each end with TAIL on both sides.
 
 The VDDP straps stand 0.745 um outside the column pitch on each side. Nothing abuts the slice
 while the other twelve columns stay schematic, but a drawn neighbour would need them moved.
+The twelve schematic columns keep the wire loads estimated before the slice was drawn. Their word
+line carries 0.3 fF a column where the extracted slice has 0.76 fF, so every word line in the macro
+runs about 5 fF light. Their bit lines carry 5.1 fF against the slice's 5.4 fF.
 `make check` prints the extracted wiring capacitance of the matched nets, each net's capacitance
 to VSS and to every other net counted in full (device junctions and gates are not included).
 

@@ -6,7 +6,7 @@ SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
 # signoff starts the post scripts with python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists generated test layout checkerboard check crossings clean
+.PHONY: all setup netlists generated test layout checkerboard check crossings trim-guard datasheet-plots timing clean
 
 all: check
 
@@ -70,5 +70,35 @@ crossings: netlists layout
 	python3 scripts/bench_times.py $(CROSSINGS_OUT)/blocks $(CROSSINGS_OUT)/margins $(CROSSINGS_OUT)/hold || status=1; \
 	exit $$status
 
+# the model bench at 1.62 V and 85 C for each process and at the specification's corners, outside CI,
+# and the shipped code of a die with its latch offset at 6 sigma
+TRIM_GUARD = crossings/trim_conditions.toml
+TRIM_GUARD_OUT = build/trim_guard
+TRIM_GUARD_CORES = 2
+
+trim-guard: netlists layout
+	@status=0; \
+	signoff sim $(TRIM_GUARD) model -j $(TRIM_GUARD_CORES) --out $(TRIM_GUARD_OUT)/trim || status=1; \
+	signoff sim signoff/reveille.toml model -j $(TRIM_GUARD_CORES) --out $(TRIM_GUARD_OUT)/corners || status=1; \
+	python3 -m reveille.trim_guard $(TRIM_GUARD_OUT)/trim/spec/model $(TRIM_GUARD_OUT)/corners/spec/model || status=1; \
+	python3 scripts/bench_times.py $(TRIM_GUARD_OUT)/trim $(TRIM_GUARD_OUT)/corners || status=1; \
+	exit $$status
+
+# the datasheet's curves from the last full sign-off run, outside CI
+datasheet-plots: setup
+	python3 scripts/plot_datasheet.py build/signoff/reveille
+
 clean:
 	rm -rf build
+
+# the input timing of the control block with its loads, at the slow and fast corners, outside CI
+# the rows in the configuration give each bench its corners, so the write time runs at fs as well
+TIMING = characterisation/control_timing.toml
+TIMING_OUT = build/timing
+TIMING_CORES = 2
+
+timing: setup
+	@status=0; \
+	signoff sim $(TIMING) input_timing write_time -j $(TIMING_CORES) --out $(TIMING_OUT) || status=1; \
+	python3 scripts/bench_times.py $(TIMING_OUT) || status=1; \
+	exit $$status

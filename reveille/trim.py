@@ -1,7 +1,12 @@
 """The sense-enable trim: which delay codes read correctly, and the code a part ships with."""
 
+import argparse
+import csv
+import sys
+
 import numpy as np
 
+from reveille.patterns import WORD_MASK
 from reveille.waveform import MeasureError
 
 CODES = 8
@@ -36,7 +41,7 @@ def pass_map_text(passes):
 
 
 def shipped_code(passes):
-    """The smallest code c where c and c + 1 both pass, plus one code of guard."""
+    """The smallest code that reads plus one code of guard, which must read as well."""
     try:
         flags = list(passes)
     except TypeError:
@@ -45,13 +50,53 @@ def shipped_code(passes):
         raise MeasureError(f"pass map {passes!r} is not a list of {CODES} booleans")
     flags = [bool(flag) for flag in flags]
 
-    for code in range(CODES - 1):
-        if flags[code] and flags[code + 1]:
-            return code + 1
-
     text = pass_map_text(flags)
     if not any(flags):
         raise TrimRejected(f"part rejected, no code reads correctly ({text})")
-    if flags == [False] * (CODES - 1) + [True]:
+    smallest = flags.index(True)
+    if smallest == CODES - 1:
         raise TrimRejected(f"part rejected, only code {CODES - 1} reads correctly and no code is left for guard ({text})")
-    raise TrimRejected(f"part rejected, no two adjacent codes read correctly ({text})")
+    if not flags[smallest + 1]:
+        raise TrimRejected(f"part rejected, code {smallest} reads and its guard code {smallest + 1} does not ({text})")
+    return smallest + 1
+
+
+def read_table(path):
+    """A tester's reads as (expected, read) tables with one row a code, from a code,expected,read file."""
+    expected, read = [[] for _ in range(CODES)], [[] for _ in range(CODES)]
+    try:
+        with open(path, newline="") as handle:
+            rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+            if rows.fieldnames != ["code", "expected", "read"]:
+                raise MeasureError(f"{path}: the columns must be code,expected,read")
+            for number, row in enumerate(rows, start=2):
+                try:
+                    code = int(row["code"])
+                    words = int(row["expected"], 0), int(row["read"], 0)
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: row {number} is not a code and two words") from None
+                if not 0 <= code < CODES or not all(0 <= word <= WORD_MASK for word in words):
+                    raise MeasureError(f"{path}: row {number} holds a code or word out of range")
+                expected[code].append(words[0])
+                read[code].append(words[1])
+    except OSError as error:
+        raise MeasureError(f"cannot read the tester's reads: {error}") from None
+    return expected, read
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Sense-enable trim of one die from its checkerboard reads at each code, taken at 1.62 V and 85 C")
+    parser.add_argument("reads", help="code,expected,read file of the tester's checkerboard reads at codes 0 to 7")
+    arguments = parser.parse_args()
+    try:
+        passes = code_passes(*read_table(arguments.reads))
+        print(f"pass map {pass_map_text(passes)} (codes 0 to {CODES - 1})")
+        print(f"code = {shipped_code(passes)}")
+    except MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,12 +1,12 @@
 """The trim command bench: every sense-enable code read in one macro run, and the code a die ships with."""
 
 import math
-import os
 import pathlib
 import subprocess
 import sys
 
 from reveille import patterns, schedule, trim
+from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -84,13 +84,6 @@ def deck(header, netlist, vdd):
             + [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
                f"tran 20p {benches.ns(stop)} 0 {benches.ns(benches.MAX_STEP)}",
                f"wrdata {TABLE} {saved}", benches.RUN_TIME, ".endc", ".end"])
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set, so this is not a signoff run")
-    return value
 
 
 def simulate(folder, vdd):

@@ -52,10 +52,13 @@ def read_run(log):
 
 
 def ngspice_logs(folder):
-    """A deck's run leaves run.log, and a command bench leaves one .log of its own for each ngspice run."""
+    """A deck's run leaves run.log, and a command bench leaves NAME.log beside each deck NAME.sp it runs.
+
+    Logs without a deck of their own, such as a logic simulator's, are no ngspice runs."""
     if (folder / "run.log").is_file():
         return [folder / "run.log"]
-    return sorted(path for path in folder.glob("*.log") if path.name != "command.log")
+    return sorted(path for path in folder.glob("*.log")
+                  if path.name != "command.log" and path.with_suffix(".sp").is_file())
 
 
 def bench_runs(roots):

@@ -58,10 +58,19 @@ class BenchRunsTest(unittest.TestCase):
     def test_command_bench_logs_and_sum(self):
         folder = place(self.root, "spec/trim/tt", "command.log", "rusage_missing.log")
         shutil.copy(CASES / "rusage_known.log", folder / "trim.log")
+        (folder / "trim.sp").write_text("* deck\n")
         place(self.root, "spec/power_control/tt", "run.log", "rusage_small.log")
         lines = self.table()
         self.assertEqual(next(line for line in lines if line.startswith("trim ")).split()[1:3], ["1", "51.1"])
         self.assertEqual(next(line for line in lines if line.startswith("all benches")).split()[2:], ["2", "51.1", "52.7"])
+
+    def test_logs_without_a_deck_are_no_runs(self):
+        folder = place(self.root, "spec/bist/tt", "command.log", "rusage_missing.log")
+        shutil.copy(CASES / "rusage_missing.log", folder / "bench.compile.log")
+        place(self.root, "spec/power_control/tt", "run.log", "rusage_small.log")
+        lines = self.table()
+        self.assertEqual(next(line for line in lines if line.startswith("bist ")).split()[1:], ["0", "(no", "ngspice", "run)"])
+        self.assertEqual(next(line for line in lines if line.startswith("all benches")).split()[2], "1")
 
     def test_fault_runs_are_counted_apart(self):
         place(self.root, "spec/row_decoder/tt", "run.log", "rusage_small.log")

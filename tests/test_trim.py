@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from reveille.trim import TrimRejected, code_passes, shipped_code
+from reveille.trim import TrimRejected, code_passes, read_table, shipped_code
 from reveille.waveform import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -25,13 +25,14 @@ def trim_reads(name):
 
 class ShippedCodeTest(unittest.TestCase):
     def test_shipped_codes(self):
-        for text, code in [("FPFPPPPP", 4), ("PPPPPPPP", 1), ("PPFFFFFF", 1), ("FFFFFFPP", 7),
+        for text, code in [("FPPFPPPP", 2), ("PPPPPPPP", 1), ("PPFFFFFF", 1), ("FFFFFFPP", 7),
                            ("FFPPFFFF", 3)]:
             with self.subTest(text):
                 self.assertEqual(shipped_code(pass_map(text)), code)
 
     def test_rejected_parts(self):
-        for text in ["FFFFFFFP", "FFFFFFFF", "FPFPFPFP", "PFPFPFPF", "PFFFFFFF"]:
+        # a die whose smallest passing code is followed by a failing one is rejected, whatever passes later
+        for text in ["FFFFFFFP", "FFFFFFFF", "FPFPFPFP", "PFPFPFPF", "PFFFFFFF", "FPFPPPPP"]:
             with self.subTest(text), self.assertRaises(TrimRejected) as caught:
                 shipped_code(pass_map(text))
             self.assertIn(text, str(caught.exception))
@@ -40,7 +41,7 @@ class ShippedCodeTest(unittest.TestCase):
         self.assertTrue(issubclass(TrimRejected, MeasureError))
 
     def test_numpy_pass_map(self):
-        self.assertEqual(shipped_code(np.array(pass_map("FPFPPPPP"))), 4)
+        self.assertEqual(shipped_code(np.array(pass_map("FFPPPPPP"))), 3)
 
     def test_garbled_pass_maps(self):
         garbled = {
@@ -66,7 +67,8 @@ class CodePassesTest(unittest.TestCase):
         expected, read = trim_reads("trim_reads.csv")
         passes = code_passes(expected, read)
         self.assertEqual(passes, pass_map("FPFPPPPP"))
-        self.assertEqual(shipped_code(passes), 4)
+        with self.assertRaises(TrimRejected):
+            shipped_code(passes)
 
     def test_missing_read(self):
         expected, read = trim_reads("trim_reads.csv")
@@ -91,6 +93,21 @@ class CodePassesTest(unittest.TestCase):
         expected[3], read[3] = [], []
         with self.assertRaises(MeasureError):
             code_passes(expected, read)
+
+
+class TesterFileTest(unittest.TestCase):
+    def test_tester_file(self):
+        expected, read = read_table(CASES / "trim_reads.csv")
+        self.assertEqual(code_passes(expected, read), pass_map("FPFPPPPP"))
+
+    def test_guarded_die(self):
+        self.assertEqual(shipped_code(code_passes(*read_table(CASES / "trim_reads_guarded.csv"))), 2)
+
+    def test_garbled_files(self):
+        for name in ["trim_reads_garbled.csv", "trim_reads_columns.csv", "trim_reads_range.csv", "no_such_reads.csv"]:
+            with self.subTest(name), self.assertRaises(MeasureError) as caught:
+                read_table(CASES / name)
+            self.assertNotIsInstance(caught.exception, TrimRejected)
 
 
 if __name__ == "__main__":

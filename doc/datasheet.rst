@@ -1,0 +1,352 @@
+reveille-ram datasheet
+======================
+
+reveille-ram is a single-port synchronous SRAM hard macro of 64 words by 4 bits on SKY130
+(sky130A, ``nfet_01v8`` and ``pfet_01v8`` under logic rules). It holds the line buffer of a
+duty-cycled image sensor. The array of 16 rows by 16 six-transistor cells sits on its own rail,
+VDDA, which the chip lowers to 1.0 V between frames while a PMOS header turns the periphery off.
+A read is timed by a replica bit line whose trip passes through a current-starved delay with a
+3-bit trim before it fires the four StrongARM sense latches. A March C- self-test controller in
+synthesisable SystemVerilog comes with the macro.
+
+Block diagram
+-------------
+
+::
+
+    CLK CE WE A[5:0] D[3:0] TRIM[2:0]                          PD
+      |                                                          |
+    control: input latches (open while CLK is low and idle),     power_control (always on):
+      |      predecode, cycle gate, WLEN, PRE_B, SEL, WDEN,       header VDD -> VDDP,
+      |      SAE gating, output driver                            VDDP detector -> HOLD
+      |--- WLEN --> row_decoder --> WL[15:0] --> array 16 x 16 on VDDA
+      |--- PRE_B, SEL[3:0], WDEN --> columns: precharge, mux leg, write driver, sense latch --> Q[3:0]
+      |--- WLEN --> replica word line --> replica column (4 cells, dummy mux leg) --> RBL trip
+      +<-- SAE <-- trim_delay (TRIM) <----------------------------------------------------+
+
+Each bit b of a word lies in four adjacent columns 4b to 4b + 3, and A[1:0] selects one of them
+through the bit's column mux. The four columns of a bit share one write driver and one sense
+latch. No block is self-biased and none is a feedback amplifier, so no stability or start-up
+figure applies to the macro.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Rising edge takes CE, WE, A and D and starts an access
+   * - CE
+     - input
+     - Access enable, high for an access
+   * - WE
+     - input
+     - High for a write, low for a read
+   * - A[5:0]
+     - input
+     - A[5:2] selects the row, A[1:0] the column within each bit
+   * - D[3:0]
+     - input
+     - Write data
+   * - TRIM[2:0]
+     - input
+     - Sense-enable delay code, static, 0 is the shortest delay
+   * - PD
+     - input
+     - High turns the header off and clamps every word line low, always-on domain
+   * - Q[3:0]
+     - output
+     - Read data, held until the next read, 0 after wake-up, undefined while PD is high
+   * - VDD
+     - supply
+     - Periphery and always-on supply
+   * - VDDA
+     - supply
+     - Array rail, VDD in operation and 1.0 V in retention
+   * - VSS
+     - ground
+     -
+
+Operation
+---------
+
+While CLK is low and the previous access has ended, the input latches are open, so the row
+address is predecoded and the column select decoded before the edge. At the rising edge with CE
+high the latches shut and the cycle starts. PRE_B rises and turns the precharge off, then WLEN
+raises the selected word line and the replica word line together.
+
+A read discharges one bit line of each selected column. The replica column discharges its bit
+line with four cells, and when it trips, the trim delay starts. Its output fires SAE, and the
+four sense latches drive Q through their SR latches and the output drivers. The cycle then ends
+on its own, the word line falls and the bit lines precharge, well before CLK falls. Q holds the
+word until the next read.
+
+A write drives the low side of each selected column through the write driver and the column mux.
+SAE does not fire, so Q keeps the last word read. The word line of a write stays on until CLK
+falls, which sets the least CLK high time of a write. The input latches stay shut after CLK falls
+until the word line is off, so data for the next cycle may arrive as soon as the hold time has
+passed.
+
+Retention and wake-up
+---------------------
+
+The chip ends the last access, raises PD and then lowers VDDA to 1.0 V. PD turns the header off
+and raises HOLD at once. HOLD clamps every word line low, the replica's too, and resets the input
+latches, the cycle latch, WDEN, the SAE path and the output latch. VDDP then decays through
+leakage. The array keeps its data on VDDA.
+
+At release the chip lowers PD and ramps VDDA back to VDD within 5 ns. The header recharges VDDP,
+and HOLD falls once the VDDP detector sees VDDP near 0.75 VDD and a short always-on delay has let
+the bit lines precharge. No word line, write driver or sense latch can act before HOLD falls.
+The first rising CLK edge may come t_PDCK after PD falls, and Q reads 0 until the first read.
+
+Timing
+------
+
+::
+
+              t_SU  t_H
+             |<-->|<->|
+    CE WE A D ====X====X=======================X====X=========
+                       |                            |
+    CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾
+                       |<-- t_CKH (write) -->|
+                       |<-- t_ACC -->|
+    Q (read) =====================X=============================
+                                  word read, held to the next read
+
+    PD       ‾‾‾‾\_____________________________
+                 |<------ t_PDCK ------>|
+    CLK      ___________________________/‾‾‾‾‾‾\____
+    VDDA     1.0 V /‾‾ VDD within 5 ns
+
+.. include:: timing_parameters.rsti
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 1.62 V to 1.98 V
+   * - VDDA in operation
+     - equal to VDD
+   * - VDDA in retention
+     - 1.0 V, with PD high
+   * - VDDA ramp at release
+     - back to VDD within 5 ns of PD falling
+   * - Junction temperature
+     - -40 C to 85 C
+   * - Clock
+     - 50 MHz, CLK high half the period, 100 ps edges in the benches
+   * - TRIM
+     - static, set from the trim procedure below
+
+The specification's five corners, on which every figure below is simulated, are tt_027C_1v80,
+ss_n40C_1v62, ff_085C_1v98, sf_085C_1v62 and fs_n40C_1v62. The kit's ``sf`` section models fast
+NMOS and slow PMOS, and ``fs`` the reverse.
+
+Trim
+----
+
+TRIM[2:0] sets the delay from the replica's trip to SAE. Code 0 is the shortest delay, and each
+code adds 6 to 13 ps, depending on the corner. The code is static and is set once for each die by
+the procedure below, which ``reveille/trim.py`` carries out on the tester's reads.
+
+1. Hold VDD and VDDA at 1.62 V and the die at 85 C, the condition of least split.
+2. Write the checkerboard, then read all 64 words at code 0, at code 1 and so on up to code 7,
+   and record every read as a row ``code,expected,read`` of a file.
+3. Run ``python3 -m reveille.trim FILE``. It takes the smallest code at which every read is
+   right and adds one guard code. It rejects the die, with a reason and a non-zero exit, when no
+   code reads, when only code 7 reads, or when the guard code does not read as well.
+4. Program the code it prints as ``code = N``.
+
+.. code-block:: text
+
+    $ python3 -m reveille.trim tests/cases/trim_reads_guarded.csv
+    pass map FPPPPPPP (codes 0 to 7)
+    code = 2
+
+The guard code must cover the split that a die loses between the trim condition and the corner
+it later works at. On this 16-row bit line the split at SAE is 1.2 to 1.9 V at every code and at
+every corner, because the bit line keeps falling at several millivolts a picosecond after the
+trip, so the trim decides no read on this array. A nominal die reads at code 0 and ships with
+code 1, and so does a die whose latch offset lies at 6 sigma. The trim is kept as a timing guard
+for the deeper array of later work, where it will decide reads.
+
+Read model
+----------
+
+``reveille/model.py`` predicts, for each trim code at a corner, the bit-line split at SAE and the
+probability that a read fails. Its parameters come from block runs that the ``model`` bench makes
+at the same corner, and the same bench reads every code on the read path in transistors to check
+it. The parameters are named as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Parameter
+     - Block run
+   * - ``cell_current``
+     - Read current I(V_BL, V_WL) of an open cell of the array on bench-held bit lines, swept over
+       the bit-line voltage from 0 V to VDD at 13 word-line levels
+   * - ``word_line_rise``
+     - Rise of the word line from the row decoder into the cells of 16 columns, the 20 % to 80 %
+       time over 0.6
+   * - ``cell_current_sigma``
+     - Relative spread of the read current at VDD over 40 mismatch samples of the cell
+   * - ``bit_line_capacitance``, ``data_line_capacitance``
+     - Small-signal capacitance of BL and DL of a bit group as in the macro, the slice from its
+       extracted layout and three schematic columns, averaged over four bias levels from VDD to
+       VDD/4
+   * - ``mux_conductance``
+     - Conductance of the selected mux leg against the bit-line voltage
+   * - ``trip_delay``, ``sae_delay``
+     - The replica's trip detector, trim_delay at every code and the SAE gate and buffer with
+       four latches of load, driven by a ramp at the replica bit line's slope
+   * - ``latch_offset_mean``, ``latch_offset_sigma``
+     - Input offset of 40 mismatch samples of the sense latch, and the offset of the drawn latch
+       against the schematic's
+   * - ``latch_noise_rms``
+     - ``.noise`` of the latch with SAE high and its pair held at its balance point, integrated over
+       the band of its integrating nodes. ngspice has no periodic noise analysis, so this figure
+       is an estimate.
+
+The bit line and the data line behind the selected mux leg follow
+
+.. math::
+
+   C_{BL} \frac{dV_{BL}}{dt} = -I(V_{BL}, V_{WL}(t)) - g(V_{BL}) (V_{BL} - V_{DL}), \qquad
+   C_{DL} \frac{dV_{DL}}{dt} = g(V_{BL}) (V_{BL} - V_{DL})
+
+from VDD, with the word line a linear ramp through VDD/2 at t = 0 and the cell current zero once
+the bit line reaches 0 V. The current is read from its table, because a constant current would
+predict 2.2 V at ss and code 1 where the transistors give 1.5 V. The replica bit line follows the
+same equations with four cells on the same column load, and SAE fires at
+
+.. math::
+
+   t_{SAE} = t_{RBL} + t_{trip} + t_{SAE}(code)
+
+where t_RBL is the replica bit line's fall to VDD/2. The split at the latch is the data-line
+split V_DD - V_DL at t_SAE, which lags the bit-line split through the mux leg. A read fails when
+that split, with the cell's current drawn from its spread, falls below the latch's offset plus
+its noise. With s(x) the data-line split of a cell whose current lies x sigma from nominal,
+
+.. math::
+
+   P_{fail} = \int \varphi(x)\, Q\left(\frac{s(x) - |\mu_{os}|}{\sqrt{\sigma_{os}^2 + \sigma_n^2}}\right) dx
+
+integrated on a grid of x that reaches the draw at which the cell has no current left. A die
+whose latch offset lies at 6 sigma needs a data-line split of at least
+|mu_os| + 6 sqrt(sigma_os^2 + sigma_n^2).
+
+Self-test controller
+--------------------
+
+``rtl/reveille_bist.sv`` holds ``reveille_bist``, a synthesisable March C- controller that tests
+all 64 words through the macro's own ports. It runs the six elements below, in which each write
+stores 0x0 or 0xF and each read expects one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Order
+     - Operations
+   * - 0
+     - up
+     - w0
+   * - 1
+     - up
+     - r0, w1
+   * - 2
+     - up
+     - r1, w0
+   * - 3
+     - down
+     - r0, w1
+   * - 4
+     - down
+     - r1, w0
+   * - 5
+     - up
+     - r0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - The macro's CLK, 50 MHz
+   * - reset
+     - input
+     - Active high, asynchronous assert
+   * - start
+     - input
+     - Starts one test while idle. A start held high runs one test, and the next waits until
+       start has been low.
+   * - q[3:0]
+     - input
+     - The macro's Q
+   * - ce, we, address[5:0], data[3:0]
+     - output
+     - To the macro's CE, WE, A and D
+   * - busy
+     - output
+     - High while a test runs
+   * - done
+     - output
+     - Rises when a test ends and stays high until the next start
+   * - fail
+     - output
+     - High when any read of the test miscompared, valid with done
+   * - fail_address[5:0], fail_bits[3:0]
+     - output
+     - Word of the first miscompare, and a 1 for each wrong bit of that read
+
+The controller drives the macro's inputs from registers on the falling edge of clk, so they
+change half a period after each rising edge and meet the macro's setup and hold times. It
+compares Q at the rising edge one cycle after each read's edge, when the read word has been
+on Q for at least the period less t_ACC. A test takes 642 cycles, 640 accesses and two cycles
+for the last compare, or 12.84 us at 50 MHz.
+
+The ``bist`` bench runs the controller in Icarus around ``rtl/reveille_macro_model.sv``, a
+behavioural model of the macro that follows the cycle stated above and makes its word or Q
+unknown when an input moves within its setup or hold time. It passes the clean macro and flags
+each planted model fault at the first failing word that March C- must find.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault in the model
+     - First failing word and bits
+   * - Bit 0 of word 10 stuck at 1
+     - word 10, bits 0001
+   * - Bit 2 of word 37 stuck at 0
+     - word 37, bits 0100
+   * - Word 12 aliased onto word 44
+     - word 44, bits 1111
+   * - A change of bit 1 of word 20 inverts bit 1 of word 21
+     - word 21, bits 0010
+   * - Q[3] stuck at 0
+     - word 0, bits 1000
+
+A reset test drives reset with start and q unknown and counts every output bit that is unknown
+after reset. ``flow/run.py`` takes the controller through the kit's stock OpenROAD flow on
+sky130hd at 50 MHz, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+corners of the standard-cell library with a 5 % derate.

@@ -1,0 +1,586 @@
+"""The model command bench: block runs for the model's parameters, the model, and the read path in transistors."""
+
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from reveille import model, trim
+from reveille.signoff_run import environment
+from reveille.waveform import MeasureError, first_crossing, load, value_at
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROWS = 16
+REPLICA_CELLS = 4
+# mismatch samples of the cell and of the latch, each its own instance so that each draws its own devices
+SAMPLES = 40
+# the latch's input difference steps through this range, one decision a step
+OFFSET_RANGE = 0.24
+OFFSET_STEP = 0.008
+DECISION_PERIOD = 2e-9
+# The read path reads row 5 and row 6 of the slice's column by turns, so that Q toggles.
+READ_ROWS = [5, 6]
+READ_PERIOD = 8e-9
+READ_START = 3e-9
+CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
+# the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
+WORD_LINE_LEVELS = 12
+FIGURE = re.compile(r"^model_figure\s+(\S+)\s+=\s+(\S+)\s*$")
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+def step_wave(steps, first):
+    """A PWL text from (time, level) steps, each a 100 ps ramp."""
+    points, level = [f"0 {first:.4f}"], first
+    for when, value in steps:
+        if value != level:
+            points += [f"{ns(when)} {level:.4f}", f"{ns(when + 100e-12)} {value:.4f}"]
+            level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def includes(header, netlist):
+    lines = [f".include {header}", f".include {netlist}"]
+    return lines + [f".include {ROOT / 'circuits' / name}.spice" for name in ("bitcell", "column", "row_decoder", "replica")]
+
+
+def mismatch_header(header, folder):
+    """The corner's header with the kit's mismatch switched on, seed unchanged."""
+    text = pathlib.Path(header).read_text()
+    lines = text.splitlines()
+    found = [n for n, line in enumerate(lines) if line.replace(" ", "").lower() == ".parammc_mm_switch=0"]
+    if len(found) != 1:
+        raise MeasureError(f"{header} has {len(found)} lines that switch mismatch off, one expected")
+    lines[found[0]] = ".param MC_MM_SWITCH=1"
+    path = folder / "mismatch_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(folder, name, lines):
+    """Runs one deck in the run folder and returns its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {name}, see {log_path}")
+    return text
+
+
+def figures(text, names, source):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{source}: figure {match.group(1)} reads {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no figure {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{source}: figure {name} is {found[name]}")
+    return found
+
+
+def word_line_load():
+    """Twelve cells on one word line, the columns outside the bit group."""
+    lines = [".subckt word_line_load WL BL BLB VDDA VSS"]
+    lines += [f"XCELL{c} BL BLB WL VDDA VSS bitcell" for c in range(4, 16)]
+    return lines + ["* estimated wire load", "CWIRE_WL WL VSS 3.6f", ".ends word_line_load"]
+
+
+def slice_instance(name, bit_line, bit_line_b, word_lines, pre_b, select, data_line, data_line_b, sae, out):
+    select_b = "0" if select == "vdd" else "vdd"
+    return (f"{name} {bit_line} {bit_line_b} {' '.join(word_lines)} {pre_b} {select} {select_b} "
+            f"{data_line} {data_line_b} 0 0 {sae} {out} {out}_b vdd vdd 0 slice")
+
+
+def column_instance(name, bit_line, bit_line_b, word_lines, pre_b, data_line, data_line_b):
+    return (f"{name} {bit_line} {bit_line_b} {' '.join(word_lines)} {pre_b} 0 vdd "
+            f"{data_line} {data_line_b} vdd vdd 0 column")
+
+
+def word_line_deck(header, netlist):
+    """The decoder's word line into the cells of sixteen columns."""
+    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
+    lines = ["model word line: rise of row 5 from WLEN"]
+    lines += includes(header, netlist) + word_line_load()
+    lines += ["VDD vdd 0 {vdd}", "VWLENIN wlen_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
+              "XWLEN wlen_in wlen vdd 0 inverter_x4",
+              f"XDECODER vdd 0 vdd 0 wlen 0 {word_lines} vdd 0 row_decoder",
+              "XLOADED wl5 vdd vdd vdd 0 word_line_load"]
+    lines += [f"XGROUP{c} vdd vdd wl5 vdd 0 bitcell" for c in range(4)]
+    lines += ["* estimated wire load", "CWIRE_GROUP wl5 0 1.2f",
+              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5)",
+              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5)", "rusage all", ".endc", ".end"]
+    return lines
+
+
+def word_line_rise(folder, vdd):
+    """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings."""
+    table = load(folder / "word_line.txt", required=["time", "v(wl5)"])
+    early = first_crossing(table["time"], table["v(wl5)"], 0.2 * vdd, True, 1e-9, 3e-9)
+    late = first_crossing(table["time"], table["v(wl5)"], 0.8 * vdd, True, 1e-9, 3e-9)
+    if math.isnan(early) or math.isnan(late):
+        raise MeasureError("the decoder's word line does not rise through 20 % and 80 % of VDD")
+    return (late - early) / 0.6
+
+
+def sweep_deck(header, netlist, vdd):
+    """Cell read current and mux leg conductance against bit-line voltage."""
+    lines = ["model sweeps: cell read current and mux leg conductance"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "",
+              "* open cell of the array on bench-held bit lines, storage node 0 on the BL side",
+              "XLEFT qb q cell_bl cell_wl vdd 0 bitcell_half",
+              "XRIGHT q qb cell_blb cell_wl vdd 0 bitcell_half",
+              "VCELLBL cell_bl 0 {vdd}", "VCELLBLB cell_blb 0 {vdd}", "VCELLWL cell_wl 0 {vdd}",
+              ".nodeset v(q)=0 v(qb)={vdd}", "",
+              "* selected mux leg, the data line 10 mV under the bit line",
+              "XMUX mux_bl vdd mux_dl vdd vdd 0 vdd 0 mux_leg",
+              "VMUXBL mux_bl 0 {vdd}", "EMUXDL mux_dl_set 0 mux_bl 0 1", "VMUXDL mux_dl_set mux_dl 10m",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc VCELLBL {vdd:.4f} 0 -0.02 VCELLWL 0 {vdd:.4f} {vdd / WORD_LINE_LEVELS:.5f}",
+              "wrdata cell_current.txt v(cell_bl) v(cell_wl) i(VCELLBL)",
+              f"dc VMUXBL 0.02 {vdd:.4f} 0.02", "wrdata mux.txt v(mux_bl) i(VMUXDL)",
+              "rusage all", ".endc", ".end"]
+    return lines
+
+
+def capacitance_deck(header, netlist, vdd):
+    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn."""
+    off = ["0"] * ROWS
+    lines = ["model capacitance: bit line and data line of a bit group"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "",
+              "* every word line, precharge and column select off",
+              "* Each line hangs on 1 Gohm from a bias source, so that it floats at 100 MHz as in a read.",
+              slice_instance("XSLICE", "group_bl", "group_blb", off, "vdd", "0", "group_dl", "group_dlb", "0", "group_out")]
+    for c in range(1, 4):
+        lines.append(column_instance(f"XCOLUMN{c}", f"group_bl{c}", f"group_blb{c}", off, "vdd", "group_dl", "group_dlb"))
+    lines += ["VBIAS bias 0 {vdd}"]
+    for net in ["group_bl", "group_blb", "group_dl", "group_dlb"] + [f"group_bl{c}" for c in range(1, 4)] + [
+            f"group_blb{c}" for c in range(1, 4)]:
+        lines.append(f"RBIAS_{net} {net} bias 1g")
+    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0"]
+    lines += [f".nodeset v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
+    lines += [f".nodeset v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
+
+    control = [".control"]
+    # the lines swing from VDD to near 0 V in a read, so the capacitance is taken at four levels
+    levels = [vdd * share for share in CAPACITANCE_LEVELS]
+    for node, source, other in (("bl", "IPROBEBL", "IPROBEDL"), ("dl", "IPROBEDL", "IPROBEBL")):
+        control += [f"alter @{source}[acmag]=1", f"alter @{other}[acmag]=0"]
+        for n, level in enumerate(levels):
+            control += [f"alter VBIAS dc={level:.4f}", "ac lin 1 100meg 100meg",
+                        f"let c_{node}_{n} = 1/(2*pi*100e6*mag(v(group_{node})))",
+                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}"]
+    control += ["rusage all", ".endc", ".end"]
+    return lines + control
+
+
+def cell_spread_deck(header, netlist):
+    """Read current of SAMPLES open cells at VDD, each its own mismatch draw."""
+    lines = ["model cell spread: read current of mismatch samples"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "VCELLBL cell_bl 0 {vdd}", "VCELLWL cell_wl 0 {vdd}", ""]
+    for n in range(SAMPLES):
+        lines += [f"XLEFT{n} qb{n} q{n} bl{n} cell_wl vdd 0 bitcell_half",
+                  f"XRIGHT{n} q{n} qb{n} cell_bl cell_wl vdd 0 bitcell_half",
+                  f"VSAMPLE{n} cell_bl bl{n} 0", f".nodeset v(q{n})=0 v(qb{n})={{vdd}}"]
+    lines += [".control", "op"]
+    lines += [f"let sample{n} = vsample{n}#branch" for n in range(SAMPLES)]
+    lines += [f"echo model_figure cell_sample{n} = $&sample{n}" for n in range(SAMPLES)]
+    return lines + ["rusage all", ".endc", ".end"]
+
+
+def offset_staircase():
+    """PWL points of the latch's input difference, one level a decision, and the number of levels."""
+    steps = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+    points = []
+    for n in range(steps):
+        level = -OFFSET_RANGE + n * OFFSET_STEP
+        start = n * DECISION_PERIOD
+        points += [f"{ns(start + 50e-12)} {level:.5f}", f"{ns(start + DECISION_PERIOD)} {level:.5f}"]
+    return "pwl(0 " + f"{-OFFSET_RANGE:.5f} " + " ".join(points) + ")", steps
+
+
+def latch_inputs(vdd, steps):
+    # the data lines sit 50 mV under VDD, where a read leaves the side that does not fall
+    common = vdd - 0.05
+    return [f"BDL dl 0 v={common:.4f}+v(diff)/2", f"BDLB dlb 0 v={common:.4f}-v(diff)/2",
+            f"VSAEIN sae_in 0 pulse({vdd:.4f} 0 {ns(DECISION_PERIOD / 2)} 50p 50p "
+            f"{ns(DECISION_PERIOD / 2 - 50e-12)} {ns(DECISION_PERIOD)} {steps})"]
+
+
+def offset_deck(header, netlist, vdd):
+    """Input offset of SAMPLES latches, each its own mismatch draw, on one staircase of input difference."""
+    staircase, steps = offset_staircase()
+    lines = ["model latch offset over mismatch samples"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "", "* input difference, one step a decision",
+              f"VDIFF diff 0 {staircase}"] + latch_inputs(vdd, steps)
+    lines += ["* SAE from its own buffer for each latch, as the macro's inverter_x4"]
+    for n in range(SAMPLES):
+        lines += [f"XSAE{n} sae_in sae{n} vdd 0 inverter_x4", f"XLATCH{n} dl dlb sae{n} out{n} outb{n} vdd 0 sense_latch"]
+    outputs = " ".join(f"v(out{n})" for n in range(SAMPLES))
+    stop = steps * DECISION_PERIOD
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save v(diff) {outputs}", f"tran 20p {ns(stop)} 0 200p",
+              f"wrdata latch_samples.txt v(diff) {outputs}", "rusage all", ".endc", ".end"]
+    return lines, steps
+
+
+def nominal_deck(header, netlist, vdd, slope):
+    """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
+    staircase, steps = offset_staircase()
+    off = ["0"] * ROWS
+    fall = vdd / slope
+    ramp, trim = [], {i: [] for i in range(3)}
+    for code in range(model.CODES):
+        start = 1e-9 + code * 4e-9
+        ramp += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
+                 f"{ns(start + 2.6e-9)} {vdd:.4f}"]
+        for i in range(3):
+            level = vdd if (code >> i) & 1 else 0.0
+            trim[i].append((start - 0.5e-9, level))
+    lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "",
+              "* the drawn slice's latch on bench data lines, its column precharged and deselected",
+              f"VDIFF diff 0 {staircase}"] + latch_inputs(vdd, steps) + [
+              "XSAE sae_in latch_sae vdd 0 inverter_x4",
+              "* the schematic latch beside it, whose nominal offset is the bench's own",
+              "XSCHEMATIC dl dlb latch_sae schematic_out schematic_outb vdd 0 sense_latch",
+              slice_instance("XSLICE", "slice_bl", "slice_blb", off, "0", "0", "dl", "dlb", "latch_sae", "slice_out"), "",
+              "* replica bit line as a ramp at the model's slope into the trip detector and sense-enable path",
+              "VRBL rbl 0 pwl(0 " + f"{vdd:.4f} " + " ".join(ramp) + ")",
+              "XTRIP rbl rbl_trip vdd 0 inverter_x1",
+              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
+    lines += [f"VTRIM{i} trim{i} 0 {step_wave(trim[i], 0.0)}" for i in range(3)]
+    lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its load of four latches and wire",
+              "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
+              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
+    for n in range(4):
+        lines.append(f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch")
+    stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * 4e-9)
+    probes = "v(diff) v(slice_out) v(schematic_out) v(rbl) v(rbl_trip) v(sae)"
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata nominal.txt {probes}", "rusage all", ".endc", ".end"]
+    return lines, steps
+
+
+def held_latch():
+    """The sense latch's own text with its regenerative and integrating nodes brought out as ports."""
+    text = (ROOT / "circuits" / "sense_latch.spice").read_text()
+    opening = ".subckt sense_latch DL DLB SAE OUT OUT_B VDDP VSS"
+    if text.count(opening) != 1 or text.count(".ends sense_latch") != 1:
+        raise MeasureError("circuits/sense_latch.spice no longer opens and ends as the noise run expects")
+    text = text.replace(opening, ".subckt sense_latch_held DL DLB SAE OUT OUT_B VDDP VSS SB RB XA XB")
+    return text.replace(".ends sense_latch", ".ends sense_latch_held").splitlines()
+
+
+def noise_deck(header, netlist, vdd):
+    """.noise of the latch with SAE high, both data lines 50 mV under VDD and its pair held at the metastable level."""
+    lines = ["model noise: sense latch input noise in its integrating phase, an estimate"]
+    lines += includes(header, netlist) + held_latch()
+    lines += ["VDD vdd 0 {vdd}", "VSAE sae 0 {vdd}", "VDL dl 0 dc {vdd-0.05} ac 1", "VDLB dlb 0 {vdd-0.05}",
+              "* the free latch finds the level where its pair balances",
+              "XFREE dl dlb sae free_out free_outb vdd 0 sense_latch",
+              "* The held latch keeps its pair there, and XA and XB sit at VDD/2 behind 1 H, which holds",
+              "* their level as in mid-integration and leaves them free at the noise run's frequencies.",
+              "XHELD dl dlb sae out outb vdd 0 sb rb xa xb sense_latch_held",
+              "VSB sb 0 {vdd/2}", "VRB rb 0 {vdd/2}",
+              "LXA xa xa_level 1", "LXB xb xb_level 1", "VXA xa_level 0 {vdd/2}", "VXB xb_level 0 {vdd/2}",
+              "* KLU is left off, because it breaks .noise",
+              ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "let balance = v(xfree.sb) - v(xfree.rb)", "let level = v(xfree.sb)",
+              "echo model_figure metastable_v = $&balance", "echo model_figure pair_level = $&level",
+              "alter VSB dc=$&level", "alter VRB dc=$&level",
+              "noise v(xa,xb) VDL dec 20 1meg 200g", "setplot noise1",
+              "wrdata noise.txt inoise_spectrum onoise_spectrum", "rusage all", ".endc", ".end"]
+    return lines
+
+
+def read_path_deck(header, netlist, vdd):
+    """Replica, trim_delay, SAE gate and one bit group with its decoder, one read at each code."""
+    word_lines = [f"wl{r}" for r in range(ROWS)]
+    lines = ["model read path: every trim code read in transistors"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", ""] + word_line_load() + [""]
+
+    wlen, pre, busy, rows, trim = [], [], [], {i: [] for i in range(4)}, {i: [] for i in range(3)}
+    for code in range(model.CODES):
+        start = READ_START + code * READ_PERIOD
+        row = READ_ROWS[code % 2]
+        pre += [(start - 0.4e-9, vdd), (start + 3.3e-9, 0.0)]
+        wlen += [(start, 0.0), (start + 3e-9, vdd)]
+        busy += [(start, 0.0), (start + 3.2e-9, vdd)]
+        for i in range(4):
+            rows[i].append((start - 2e-9, vdd if (row >> i) & 1 else 0.0))
+        for i in range(3):
+            trim[i].append((start - 2e-9, vdd if (code >> i) & 1 else 0.0))
+
+    lines += ["* cycle nets through inverters, as control drives them",
+              f"VWLENIN wlen_in 0 {step_wave(wlen, vdd)}", "XWLEN wlen_in wlen vdd 0 inverter_x4",
+              f"VPREIN pre_in 0 {step_wave(pre, 0.0)}", "XPRE1 pre_in pre_n vdd 0 inverter_x4",
+              "XPRE2 pre_n pre_b vdd 0 inverter_x16",
+              f"VBUSYIN busy_in 0 {step_wave(busy, vdd)}", "XBUSY busy_in busy vdd 0 inverter_x1", ""]
+    for i in range(4):
+        lines.append(f"VRA{i} ra{i} 0 {step_wave(rows[i], 0.0)}")
+    for i in range(3):
+        lines.append(f"VTRIM{i} trim{i} 0 {step_wave(trim[i], 0.0)}")
+    lines += ["", "* decoder and the bit group, the slice's column selected",
+              f"XDECODER ra0 ra1 ra2 ra3 wlen 0 {' '.join(word_lines)} vdd 0 row_decoder",
+              slice_instance("XSLICE", "bl0", "blb0", word_lines, "pre_b", "vdd", "dl", "dlb", "sae", "out")]
+    for c in range(1, 4):
+        lines.append(column_instance(f"XCOLUMN{c}", f"bl{c}", f"blb{c}", word_lines, "pre_b", "dl", "dlb"))
+    lines += ["* the other twelve columns on the rows read, and on PRE_B"]
+    lines += [f"XLOAD{r} wl{r} vdd vdd vdd 0 word_line_load" for r in READ_ROWS]
+    lines += [f"XPRELOAD{c} prebl{c} preblb{c} pre_b vdd precharge" for c in range(4, 16)]
+    lines += ["", "* sense timing as in the macro",
+              "XREPLICA wlen 0 rbl_trip pre_b vdd vdd 0 replica",
+              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay",
+              "XSAEGATE trip_delayed vdd busy sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
+              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
+    lines += [f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch" for n in range(1, 4)]
+    lines += ["XQN out vdd q_n vdd 0 nand2_x1", "XQ q_n q vdd 0 inverter_x4", "XQLOAD q q_load vdd 0 inverter_x4", ""]
+    lines += ["* checkerboard preset, cell (row, column) holds (row + column) mod 2 on its BL side"]
+    lines += [f".ic v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
+    lines += [f".ic v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
+    stop = READ_START + model.CODES * READ_PERIOD
+    probes = ("v(wlen) v(wl5) v(wl6) v(xreplica.rbl) v(rbl_trip) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q)")
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata read_path.txt {probes}", "rusage all", ".endc", ".end"]
+    return lines
+
+
+def cell_parameters(folder, vdd):
+    table = load(folder / "cell_current.txt", required=["v(cell_bl)", "v(cell_wl)", "i(vcellbl)"], ordered=False)
+    bit_line, word_line, amps = table["v(cell_bl)"], table["v(cell_wl)"], np.abs(table["i(vcellbl)"])
+    levels = np.unique(np.round(word_line, 6))
+    if len(levels) != WORD_LINE_LEVELS + 1:
+        raise MeasureError(f"the cell sweep has {len(levels)} word-line levels, {WORD_LINE_LEVELS + 1} expected")
+    rows, grid = [], None
+    for level in levels:
+        chosen = np.abs(word_line - level) < 1e-6
+        order = np.argsort(bit_line[chosen])
+        volts = bit_line[chosen][order]
+        if grid is None:
+            grid = volts
+        elif len(volts) != len(grid) or np.max(np.abs(volts - grid)) > 1e-6:
+            raise MeasureError(f"the cell sweep at word line {level:.3g} V has another bit-line grid")
+        rows.append(amps[chosen][order].tolist())
+    if abs(grid[0]) > 1e-6 or abs(grid[-1] - vdd) > 1e-3:
+        raise MeasureError(f"the cell sweep covers {grid[0]:.3g} to {grid[-1]:.3g} V, not 0 V to VDD")
+    mux = load(folder / "mux.txt", required=["v(mux_bl)", "i(vmuxdl)"])
+    return ({"bit_line_volts": grid.tolist(), "word_line_volts": levels.tolist(), "amps": rows},
+            {"volts": mux["v(mux_bl)"].tolist(), "siemens": (np.abs(mux["i(vmuxdl)"]) / 0.010).tolist()})
+
+
+def cell_spread(log):
+    found = figures(log, [f"cell_sample{n}" for n in range(SAMPLES)], "cell spread run")
+    currents = np.abs([found[f"cell_sample{n}"] for n in range(SAMPLES)])
+    return float(np.std(currents, ddof=1) / np.mean(currents)), currents
+
+
+def decisions(time, diff, output, vdd, steps):
+    """The output at the end of each decision and the difference that it was made on."""
+    levels, states = [], []
+    for n in range(steps):
+        when = (n + 0.95) * DECISION_PERIOD
+        levels.append(value_at(time, diff, when))
+        states.append(value_at(time, output, when) > vdd / 2)
+    return levels, states
+
+
+def offset(levels, states, what):
+    """The input difference where the decision changes, which must change once over the sweep."""
+    changes = [n for n in range(1, len(states)) if states[n] != states[n - 1]]
+    if len(changes) != 1:
+        raise MeasureError(f"{what} changes its decision {len(changes)} times over the sweep, once expected")
+    n = changes[0]
+    return (levels[n - 1] + levels[n]) / 2
+
+
+def latch_spread(folder, vdd, steps):
+    table = load(folder / "latch_samples.txt")
+    offsets = []
+    for n in range(SAMPLES):
+        levels, states = decisions(table["time"], table["v(diff)"], table[f"v(out{n})"], vdd, steps)
+        offsets.append(offset(levels, states, f"latch sample {n}"))
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1)), offsets
+
+
+def nominal_figures(folder, vdd, steps):
+    table = load(folder / "nominal.txt")
+    time = table["time"]
+    levels, states = decisions(time, table["v(diff)"], table["v(slice_out)"], vdd, steps)
+    drawn_offset = offset(levels, states, "the drawn latch")
+    levels, states = decisions(time, table["v(diff)"], table["v(schematic_out)"], vdd, steps)
+    drawn_offset -= offset(levels, states, "the schematic latch")
+    half = vdd / 2
+    trips, delays = [], []
+    for code in range(model.CODES):
+        start = 1e-9 + code * 4e-9
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
+        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, start + 2.5e-9)
+        sae = first_crossing(time, table["v(sae)"], half, True, start, start + 2.5e-9)
+        if any(math.isnan(x) for x in (ramp, trip, sae)):
+            raise MeasureError(f"code {code}: the trip detector or SAE does not switch in its window")
+        trips.append(trip - ramp)
+        delays.append(sae - trip)
+    return drawn_offset, trips, delays
+
+
+def noise_figures(folder, log, vdd):
+    metastable = figures(log, ["metastable_v"], "noise run")["metastable_v"]
+    if abs(metastable) > 1e-3:
+        raise MeasureError(f"the latch's pair sits {metastable * 1e3:.3g} mV apart, not at its metastable point")
+    table = load(folder / "noise.txt", required=["frequency", "inoise_spectrum", "onoise_spectrum"])
+    frequency, density = table["frequency"], table["inoise_spectrum"]
+    gain = table["onoise_spectrum"] / density
+    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    if not below.size:
+        raise MeasureError("the latch's gain does not fall by 3 dB within the noise run")
+    edge = float(frequency[below[0]])
+    return model.noise_rms(frequency, density, edge), edge
+
+
+def read_path_figures(folder, vdd):
+    table = load(folder / "read_path.txt")
+    time = table["time"]
+    half = vdd / 2
+    rows = []
+    for code in range(model.CODES):
+        start = READ_START + code * READ_PERIOD
+        stop = start + 3e-9
+        row = READ_ROWS[code % 2]
+        what = f"read path, code {code}"
+        word_line = first_crossing(time, table[f"v(wl{row})"], half, True, start, stop)
+        replica = first_crossing(time, table["v(xreplica.rbl)"], half, False, start, stop)
+        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, stop)
+        sae = first_crossing(time, table["v(sae)"], half, True, start, stop)
+        if any(math.isnan(x) for x in (word_line, replica, trip, sae)):
+            raise MeasureError(f"{what}: the word line, replica, trip or SAE does not switch in its window")
+
+        def difference(positive, negative, when):
+            return abs(value_at(time, table[positive], when) - value_at(time, table[negative], when))
+
+        # cell (row, 0) holds row mod 2 on its BL side, so Q follows the row read
+        expected = row % 2
+        got = int(value_at(time, table["v(q)"], start + READ_PERIOD - 0.5e-9) > half)
+        rows.append({"code": code, "replica_half_ns": (replica - word_line) * 1e9,
+                     "sae_ns": (sae - word_line) * 1e9,
+                     "trip_split_mv": difference("v(blb0)", "v(bl0)", trip) * 1e3,
+                     "bit_line_split_mv": difference("v(blb0)", "v(bl0)", sae) * 1e3,
+                     "data_line_split_mv": difference("v(dlb)", "v(dl)", sae) * 1e3,
+                     "read_correct": int(got == expected)})
+    return rows
+
+
+def main():
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        try:
+            vdd = float(environment("SIGNOFF_VDD"))
+            temperature = float(environment("SIGNOFF_TEMP"))
+        except ValueError:
+            raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+
+        run(folder, "word_line", word_line_deck(header, netlist))
+        rise = word_line_rise(folder, vdd)
+        run(folder, "sweeps", sweep_deck(header, netlist, vdd))
+        cell_current, mux = cell_parameters(folder, vdd)
+        log = run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
+        names = [f"c_{node}_{n}" for node in ("bl", "dl") for n in range(len(CAPACITANCE_LEVELS))]
+        found = figures(log, names, "capacitance run")
+        bit_line = float(np.mean([found[name] for name in names if name.startswith("c_bl")]))
+        data_line = float(np.mean([found[name] for name in names if name.startswith("c_dl")]))
+
+        spread_header = mismatch_header(header, folder)
+        current_sigma, _ = cell_spread(run(folder, "cell_spread", cell_spread_deck(spread_header, netlist)))
+        lines, steps = offset_deck(spread_header, netlist, vdd)
+        run(folder, "offset", lines)
+        offset_mean, offset_sigma, _ = latch_spread(folder, vdd, steps)
+
+        noise_log = run(folder, "noise", noise_deck(header, netlist, vdd))
+        noise, band_edge = noise_figures(folder, noise_log, vdd)
+
+        # the replica's slope at VDD/2 sets the ramp of the trip detector's block run
+        draft = model.Corner({"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
+                              "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
+                              "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
+                              "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
+                              "latch_offset_mean": offset_mean, "latch_offset_sigma": offset_sigma,
+                              "latch_noise_rms": noise})
+        slope = model.replica_slope(draft)
+        lines, steps = nominal_deck(header, netlist, vdd, slope)
+        run(folder, "nominal", lines)
+        drawn_offset, trips, delays = nominal_figures(folder, vdd, steps)
+
+        parameters = {"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
+                      "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
+                      "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
+                      "replica_cells": REPLICA_CELLS, "trip_delay": float(np.mean(trips)), "sae_delay": delays,
+                      "latch_offset_mean": drawn_offset + offset_mean, "latch_offset_sigma": offset_sigma,
+                      "latch_noise_rms": noise}
+        (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        corner = model.Corner(parameters)
+        predicted = model.predict(corner)
+
+        run(folder, "read_path", read_path_deck(header, netlist, vdd))
+        measured = read_path_figures(folder, vdd)
+
+        for p, m in zip(predicted, measured):
+            c = p["code"]
+            print(f"code {c}: model replica {p['replica_half_ns']:.4f} ns, SAE {p['sae_ns']:.4f} ns, "
+                  f"split {p['bit_line_split_mv']:.1f} mV at the bit line, {p['data_line_split_mv']:.1f} mV "
+                  f"at the data line; transistors replica {m['replica_half_ns']:.4f} ns, SAE {m['sae_ns']:.4f} ns, "
+                  f"split {m['bit_line_split_mv']:.1f} mV and {m['data_line_split_mv']:.1f} mV", file=sys.stderr)
+            print(f"split_model_c{c}_mv = {p['bit_line_split_mv']:.6g}")
+            print(f"split_transistor_c{c}_mv = {m['bit_line_split_mv']:.6g}")
+            print(f"data_split_model_c{c}_mv = {p['data_line_split_mv']:.6g}")
+            print(f"data_split_transistor_c{c}_mv = {m['data_line_split_mv']:.6g}")
+            print(f"failure_log10_c{c} = {p['failure_log10']:.6g}")
+        print(f"word_line_rise_ps = {rise * 1e12:.6g}")
+        print(f"bit_line_ff = {bit_line * 1e15:.6g}")
+        print(f"data_line_ff = {data_line * 1e15:.6g}")
+        print(f"cell_current_ua = {cell_current['amps'][-1][-1] * 1e6:.6g}")
+        print(f"cell_current_sigma_pct = {current_sigma * 100:.6g}")
+        print(f"offset_drawn_mv = {drawn_offset * 1e3:.6g}")
+        print(f"offset_mean_mv = {offset_mean * 1e3:.6g}")
+        print(f"offset_sigma_mv = {offset_sigma * 1e3:.6g}")
+        print(f"noise_estimate_mv = {noise * 1e3:.6g}")
+        print(f"noise_band_ghz = {band_edge * 1e-9:.6g}")
+        needed = model.required_split(corner)
+        margins = [p["data_line_split_mv"] - needed * 1e3 for p in predicted]
+        shipped = trim.shipped_code([margin >= 0 for margin in margins])
+        print(f"required_split_mv = {needed * 1e3:.6g}")
+        print(f"margin_6sigma_mv = {min(margins):.6g}")
+        print(f"shipped_code = {shipped}")
+        print(f"failure_log10_shipped = {predicted[shipped]['failure_log10']:.6g}")
+        print(f"reads_correct = {sum(m['read_correct'] for m in measured)}")
+        print(f"data_split_error_pct = {model.split_error_pct([p['data_line_split_mv'] for p in predicted], [m['data_line_split_mv'] for m in measured]):.6g}")
+        print(f"split_error_pct = {model.split_error_pct([p['bit_line_split_mv'] for p in predicted], [m['bit_line_split_mv'] for m in measured]):.6g}")
+    except MeasureError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -55,19 +55,26 @@ whose figures the README's results give.
        of 512 (schematic, ``signoff sim`` of each bench on a patched copy of the tree).
    * - Trim search with only code 7 passing, no code passing, or passes that are not monotone.
      - moderate
-     - Smallest c with c and c + 1 passing ships c + 1, otherwise the part is rejected.
-     - ``tests/test_trim.py`` pass maps.
+     - The smallest code that reads ships with one guard code added. The part is rejected when no
+       code reads, when only code 7 reads, or when the guard code does not read as well, so a
+       pass map of F P F P P P P P now rejects the part where the first plan shipped code 4.
+     - ``tests/test_trim.py`` pass maps and tester files.
    * - The split estimate VDD/(2k) ignores the fall of the bit line between trip and SAE.
      - moderate
      - The split is the replica term plus cell current times the trip-to-SAE delay over the
        bit-line capacitance. RBL carries a dummy mux leg and data line.
-     - ``trim`` bench prints the split at the trip and at SAE for every code. The model is not
-       built yet.
+     - ``trim`` bench prints the split at the trip and at SAE for every code. The ``model`` bench
+       predicts the split at SAE from its block runs and reads every code on the read path in
+       transistors. @MODEL_AGREEMENT@
    * - ``.noise`` of the sense latch with SAE held low or high gives a failure probability of
        one half or zero.
      - moderate
-     - The latch is to be biased at its metastable point with SAE high.
-     - Not built yet, listed in ``signoff/pending``.
+     - The latch is biased with SAE high and its pair held at the level where a free copy of the
+       latch balances. XA and XB sit at VDD/2 behind 1 H, so the input pair integrates onto them,
+       and the noise is integrated over their 3 dB band. The model rejects noise that is not
+       finite, zero or negative.
+     - ``model`` bench at every corner. @NOISE@ ``tests/test_model.py`` checks the integral
+       against kT/C, and rejects noise given as inf, NaN, 0, a missing file and a garbled one.
    * - CI time with every whole-macro bench writing the array.
      - moderate
      - Only checkerboard and address write the array, the rest preset the cells with ``.ic``,
@@ -88,10 +95,11 @@ whose figures the README's results give.
    * - One trim code is chosen at one condition and never checked at the others. The replica
        part of the split is VDD/8, 45 mV lower at 1.62 V than at 1.98 V.
      - moderate
-     - The trim is to be set at 1.62 V and 85 C, the smallest split, and the guard step sized
-       above the split lost from there to the worst corner. The model is to check dies with
-       offset at one fixed code across all corners.
-     - Not built yet, listed in ``signoff/pending``.
+     - The trim is set at 1.62 V and 85 C, and the guard code must add more split than a die
+       loses from there to its corner. The model checks a die with its latch offset at 6 sigma
+       at its shipped code at every corner.
+     - ``make trim-guard``, outside CI. @TRIM_GUARD@ The ``model`` bench prints the 6-sigma
+       margin at every corner in CI.
    * - The read butterfly held its bit lines through the precharge devices alone. At
        ss_n40C_1v62 nominal the bit line fell to 0.23 V during the sweep and RSNM read 439 mV,
        against 370 mV with both bit lines held at VDD.
@@ -139,3 +147,39 @@ whose figures the README's results give.
      - ``slice`` sign-off (DRC, LVS, ``slice_rw`` at every corner). The extracted XA and XB
        differ by 0.30 % and DL and DLB by 0.25 %, printed by ``make check`` from the slice's
        parasitic netlist.
+   * - The model's split was the replica term plus a constant cell current times the
+       trip-to-SAE delay over the bit-line capacitance. At ss and code 1 that gives 2.2 V
+       against the transistors' 1.54 V, and more than VDD at code 7.
+     - serious
+     - The bit line is integrated with the cell current taken from a table against the bit-line
+       and word-line voltages, zero once the bit line reaches 0 V, and the word line rises as a
+       ramp of the decoder's measured rise.
+     - ``model`` bench against the transistor read path at every code and corner. @SPLIT_CASE@
+   * - The failure probability compared the latch offset with the bit-line split, while the
+       latch sees the data lines, which lag through the mux leg.
+     - moderate
+     - The model carries the mux leg's conductance and the data-line capacitance, and judges the
+       failure and the 6-sigma margin on the data-line split.
+     - ``model`` bench, which prints the data-line split of the model and of the transistors for
+       every code. @DATA_CASE@
+   * - The replica's access devices drawn at another width than the array's were planned as the
+       model's planted fault, but the split at SAE lies within 0.1 to 0.5 V of the rail, so a
+       replica at twice its current moved ``split_error_pct`` to 4.2 % at tt_027C_1v80 only.
+     - moderate
+     - The planted fault is the schematic cell's access device set back to 0.42 um while the
+       drawn slice keeps 0.64 um, which the model's block runs feel and the read path does not.
+     - Planted fault ``bitcell_access_minimum``, caught by ``model_agreement``. The attempt is
+       kept in ``doc/failures/model_fault_replica_width.rst``.
+   * - ``.noise`` of the latch at a free balanced operating point with SAE high sits at the end
+       of the decision, with a gain of 0.0044 from DL to the pair and no 3 dB point.
+     - moderate
+     - The pair and XA and XB are held as described above.
+     - ``doc/failures/latch_noise_bias.rst``, ``model`` bench at every corner.
+   * - The input latches shut after the cycle starts. OPEN falls 0.41 ns after CLK at
+       ss_n40C_1v62 while WLEN rises at 0.31 ns, so an input still reaches the decoder for
+       0.10 ns of the cycle (0.05 ns at ff_085C_1v98).
+     - moderate
+     - No change to the circuit. The datasheet's hold time of 0.6 ns covers the window with
+       margin, and the benches change inputs 1 ns after the edge.
+     - ``make timing``, outside CI, hold of every input group at ss and ff
+       (``doc/input_timing.rst``).

@@ -146,8 +146,11 @@ def run_flow(work, rtl, minutes):
     scratch = work / "tmp"
     home.mkdir(parents=True, exist_ok=True)
     scratch.mkdir(parents=True, exist_ok=True)
+    # Yosys maps with ABC in one thread. Its parallel ABC once stalled a CI run for 12 minutes,
+    # with one of two ABC jobs stopped after writing its cell library, and threads also make
+    # the netlist differ from run to run.
     environment = dict(os.environ, HOME=str(home), TMPDIR=str(scratch), FLOW_HOME=str(flow_home),
-                       PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS=str(CORES))
+                       PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS=str(CORES), YOSYS_MAX_THREADS="1")
 
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"VERILOG_FILES={rtl.resolve()}", f"NUM_CORES={CORES}", "finish"]

@@ -24,7 +24,10 @@ OFFSET_STEP = 0.008
 DECISION_PERIOD = 2e-9
 # The read path reads row 5 and row 6 of the slice's column by turns, so that Q toggles.
 READ_ROWS = [5, 6]
-READ_PERIOD = 8e-9
+READ_PERIOD = 5e-9
+# the word line is held for WORD_LINE_TIME, which outlasts SAE at code 7 at every corner by
+# more than 1 ns, and the bit lines then precharge for the rest of the period
+WORD_LINE_TIME = 2e-9
 READ_START = 3e-9
 CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
 # the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
@@ -326,9 +329,9 @@ def read_path_deck(header, netlist, vdd):
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         row = READ_ROWS[code % 2]
-        pre += [(start - 0.4e-9, vdd), (start + 3.3e-9, 0.0)]
-        wlen += [(start, 0.0), (start + 3e-9, vdd)]
-        busy += [(start, 0.0), (start + 3.2e-9, vdd)]
+        pre += [(start - 0.4e-9, vdd), (start + WORD_LINE_TIME + 0.3e-9, 0.0)]
+        wlen += [(start, 0.0), (start + WORD_LINE_TIME, vdd)]
+        busy += [(start, 0.0), (start + WORD_LINE_TIME + 0.2e-9, vdd)]
         for i in range(4):
             rows[i].append((start - 2e-9, vdd if (row >> i) & 1 else 0.0))
         for i in range(3):
@@ -467,7 +470,7 @@ def read_path_figures(folder, vdd):
     rows = []
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
-        stop = start + 3e-9
+        stop = start + WORD_LINE_TIME
         row = READ_ROWS[code % 2]
         what = f"read path, code {code}"
         word_line = first_crossing(time, table[f"v(wl{row})"], half, True, start, stop)

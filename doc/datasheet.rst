@@ -126,7 +126,58 @@ Timing
     CLK      ___________________________/‾‾‾‾‾‾\____
     VDDA     1.0 V /‾‾ VDD within 5 ns
 
-.. include:: timing_parameters.rsti
+The inputs' figures were measured on the control block with its loads from the macro, in
+schematic, by ``make timing`` (``doc/input_timing.rst`` holds every input group and both
+directions). The datasheet's limits add margin for the header's drop on VDDP, mismatch of the
+latches, the drawn wiring and the search step of 20 ps. The macro benches themselves change
+every input 1 ns after the rising edge and hold CLK high for 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 44
+
+   * - Parameter
+     - Symbol
+     - Limit
+     - Measured
+   * - Clock period
+     - t_CYC
+     - 20 ns min
+     - Every macro bench runs at 50 MHz. No shorter period was simulated.
+   * - Setup of CE, WE, A and D to CLK rising
+     - t_SU
+     - 0.5 ns min
+     - Worst 0.124 ns at ss_n40C_1v62 and 0.053 ns at ff_085C_1v98, both for CE rising
+   * - Hold of CE, WE, A and D after CLK rising
+     - t_H
+     - 0.6 ns min
+     - Worst 0.340 ns at ss_n40C_1v62 and 0.192 ns at ff_085C_1v98, for falling inputs
+   * - CLK high of a write
+     - t_CKHW
+     - 0.5 ns min
+     - 0.175 ns at ss_n40C_1v62, 0.114 ns at ff_085C_1v98, 0.177 ns at fs_n40C_1v62
+   * - CLK high of a read
+     - t_CKHR
+     - not characterised
+     - CLK falling ends a read's word line as it ends a write's, so CLK must stay high past SAE.
+       SAE follows CLK by @CLK_SAE@ at ss_n40C_1v62 and code 1 in the checkerboard run. Only
+       10 ns was simulated.
+   * - CLK rising to Q
+     - t_ACC
+     - 5.0 ns max
+     - @ACCESS@
+   * - PD falling to the first CLK rising
+     - t_PDCK
+     - 12 ns min
+     - The wake bench's first edge, at which every corner reads correctly
+   * - PD falling to Q of the first read
+     - t_WAKE
+     - 20 ns max
+     - @WAKE@
+   * - VDDA ramp from 1.0 V to VDD at release
+     - t_RAMP
+     - 5 ns max
+     - The wake bench's ramp
 
 Operating conditions
 --------------------
@@ -182,6 +233,22 @@ every corner, because the bit line keeps falling at several millivolts a picosec
 trip, so the trim decides no read on this array. A nominal die reads at code 0 and ships with
 code 1, and so does a die whose latch offset lies at 6 sigma. The trim is kept as a timing guard
 for the deeper array of later work, where it will decide reads.
+
+The model checks the procedure for a die whose latch offset lies at 6 sigma. ``make trim-guard``
+runs the model bench at 1.62 V and 85 C for each process and at the process's specification
+corner, trims the die at the first and reads it at the second. The guard step is the data-line
+split that the guard code adds at the trim condition, and the loss is the split that the die's
+smallest passing code loses from the trim condition to the corner, a negative loss being a gain.
+
+@TRIM_GUARD_TABLE@
+
+At every process the trim condition gives the least split of the two, so the guard step of
+@GUARD_RANGE@ stands above a loss that is zero or negative. A die with its offset at 6 sigma
+reads at its shipped code at every corner with at least @GUARD_MARGIN@ of data-line split to
+spare. The model puts the probability that one read fails at 1e@LOG_FAIL@ or less at the shipped
+code, a figure set by the far tail of the cell-current spread. It means only that no read failure
+is expected from the offset, the noise and the current spread modelled here, and it says nothing
+of defects, which the self-test is for.
 
 Read model
 ----------
@@ -350,3 +417,53 @@ A reset test drives reset with start and q unknown and counts every output bit t
 after reset. ``flow/run.py`` takes the controller through the kit's stock OpenROAD flow on
 sky130hd at 50 MHz, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 corners of the standard-cell library with a 5 % derate.
+
+Results
+-------
+
+Every figure below comes from one ``make check`` on a clean clone of commit @COMMIT@, the run that
+``.ci/run`` makes, unless its row names another run. The Source column says what was simulated.
+"Macro" is the whole macro in transistors with its four slices from their extracted layout
+(capacitance only) and every other block from its schematic with estimated wire loads.
+"Schematic" is a bench of schematic blocks, "slice" the extracted slice alone, "model" the Python
+model on block runs at the corner, and "logic" the controller's RTL or its routed netlist. The
+margins are the least of 100 mismatch samples at 1.62 V. The model's offset sigma comes from 40
+mismatch samples. Every other figure comes from nominal devices.
+
+@RESULTS_TABLE@
+
+Curves
+------
+
+Each curve below was drawn by ``make datasheet-plots`` (``scripts/plot_datasheet.py``) from the
+runs of the clean-clone ``make check`` named above. The slice layout was drawn from the GDS that
+``make layout`` builds.
+
+.. figure:: butterfly_sf.png
+
+   Read butterfly at sf_085C_1v62, the corner of least RSNM, on the mismatch sample with the least
+   RSNM of 100, both bit lines held at VDD (schematic, ``margins`` bench).
+
+.. figure:: margins_samples.png
+
+   RSNM and write margin of 100 mismatch samples at each corner, at 1.62 V (schematic,
+   ``margins`` bench).
+
+.. figure:: trim_split.png
+
+   Bit-line split at SAE against the trim code, model and transistor read path, and the model's
+   read-failure probability (``model`` bench).
+
+.. figure:: access_corners.png
+
+   Access time of the 128 reads of the checkerboard and its inverse at each corner (macro,
+   ``checkerboard`` bench).
+
+.. figure:: wake_waveform.png
+
+   Wake-up at ss_n40C_1v62 from the retention state, PD falling to Q of the first read (macro,
+   ``wake`` bench).
+
+.. figure:: slice_layout.png
+
+   The column slice, 8.89 um by 64.83 um, drawn by ``layout/slice.tcl``.

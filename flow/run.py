@@ -7,6 +7,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -140,15 +141,18 @@ def run_flow(work, rtl, minutes):
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / kind / PLATFORM / DESIGN, ignore_errors=True)
 
-    # The tools write caches and scratch files under HOME and TMPDIR, and the
-    # final report writes into its working folder, so all three are in the work folder.
+    # The tools write caches under HOME and the final report writes into its working folder,
+    # so both are in the work folder.
     home = work / "home"
-    scratch = work / "tmp"
     home.mkdir(parents=True, exist_ok=True)
-    scratch.mkdir(parents=True, exist_ok=True)
-    # Yosys maps with ABC in one thread. Its parallel ABC once stalled a CI run for 12 minutes,
-    # with one of two ABC jobs stopped after writing its cell library, and threads also make
-    # the netlist differ from run to run.
+
+    # Yosys waits for ever on ABC's answer when ABC's scratch folder has a long path. With the
+    # tmp folder of the run folder that signoff gives this bench in a clone under /tmp, 59
+    # characters, ABC sat idle at its prompt while Yosys read its output. Scratch therefore
+    # goes into a short folder under /tmp, which is removed after the run.
+    scratch = pathlib.Path(tempfile.mkdtemp(prefix="flow-", dir="/tmp"))
+
+    # one ABC thread keeps the netlist the same from run to run
     environment = dict(os.environ, HOME=str(home), TMPDIR=str(scratch), FLOW_HOME=str(flow_home),
                        PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS=str(CORES), YOSYS_MAX_THREADS="1")
 
@@ -171,6 +175,7 @@ def run_flow(work, rtl, minutes):
             raise FigureError(f"the flow was interrupted and stopped; see {log}") from None
         finally:
             signal.signal(signal.SIGTERM, previous)
+            shutil.rmtree(scratch, ignore_errors=True)
     seconds = time.monotonic() - start
     if status != 0:
         tail = log.read_text(errors="replace").splitlines()[-20:]

@@ -160,12 +160,12 @@ every input 1 ns after the rising edge and hold CLK high for 10 ns.
      - t_CKHR
      - not characterised
      - CLK falling ends a read's word line as it ends a write's, so CLK must stay high past SAE.
-       SAE follows CLK by @CLK_SAE@ at ss_n40C_1v62 and code 1 in the checkerboard run. Only
+       SAE follows CLK by 1.28 ns at ss_n40C_1v62 and code 1 in the checkerboard run. Only
        10 ns was simulated.
    * - CLK rising to Q
      - t_ACC
      - 5.0 ns max
-     - @ACCESS@
+     - Worst read 1.89 ns at ss_n40C_1v62 and 1.00 ns at ff_085C_1v98 (macro, ``checkerboard``)
    * - PD falling to the first CLK rising
      - t_PDCK
      - 12 ns min
@@ -173,7 +173,7 @@ every input 1 ns after the rising edge and hold CLK high for 10 ns.
    * - PD falling to Q of the first read
      - t_WAKE
      - 20 ns max
-     - @WAKE@
+     - 13.7 ns at ss_n40C_1v62 and 12.9 ns at ff_085C_1v98 (macro, ``wake``)
    * - VDDA ramp from 1.0 V to VDD at release
      - t_RAMP
      - 5 ns max
@@ -209,8 +209,10 @@ NMOS and slow PMOS, and ``fs`` the reverse.
 Trim
 ----
 
-TRIM[2:0] sets the delay from the replica's trip to SAE. Code 0 is the shortest delay, and each
-code adds 6 to 13 ps, depending on the corner. The code is static and is set once for each die by
+TRIM[2:0] sets the delay from the replica's trip to SAE. Code 0 is the shortest delay, and code 7
+comes 104 to 144 ps later, depending on the corner. The steps between neighbouring codes are 4 to
+40 ps and not equal, but every code is later than the one below it (row ``trim_monotonic`` and the
+``model`` bench's block run of trim_delay). The code is static and is set once for each die by
 the procedure below, which ``reveille/trim.py`` carries out on the tester's reads.
 
 1. Hold VDD and VDDA at 1.62 V and the die at 85 C, the condition of least split.
@@ -236,16 +238,102 @@ for the deeper array of later work, where it will decide reads.
 
 The model checks the procedure for a die whose latch offset lies at 6 sigma. ``make trim-guard``
 runs the model bench at 1.62 V and 85 C for each process and at the process's specification
-corner, trims the die at the first and reads it at the second. The guard step is the data-line
+corner (run on commit 6605d82), trims the die at the first and reads it at the second. The guard step is the data-line
 split that the guard code adds at the trim condition, and the loss is the split that the die's
 smallest passing code loses from the trim condition to the corner, a negative loss being a gain.
 
-@TRIM_GUARD_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Trim run
+     - Corner run
+     - Pass map
+     - Code
+     - Needed at trim (mV)
+     - Split at trim (mV)
+     - Guard step (mV)
+     - Guard step (ps)
+     - Lost to corner (mV)
+     - Needed at corner (mV)
+     - Split at corner (mV)
+     - Margin (mV)
+     - log10 failure
+   * - tt
+     - tt_085C_1v62
+     - tt_027C_1v80
+     - PPPPPPPP
+     - 1
+     - 182
+     - 1290
+     - 14
+     - 6.2
+     - -213
+     - 200
+     - 1523
+     - 1322
+     - -85
+   * - ss
+     - ss_085C_1v62
+     - ss_n40C_1v62
+     - PPPPPPPP
+     - 1
+     - 185
+     - 1232
+     - 27
+     - 12.3
+     - -189
+     - 202
+     - 1424
+     - 1222
+     - -42
+   * - ff
+     - ff_085C_1v62
+     - ff_085C_1v98
+     - PPPPPPPP
+     - 1
+     - 193
+     - 1368
+     - 28
+     - 11.9
+     - -266
+     - 182
+     - 1682
+     - 1500
+     - -136
+   * - sf
+     - sf_085C_1v62
+     - sf_085C_1v62
+     - PPPPPPPP
+     - 1
+     - 179
+     - 1416
+     - 18
+     - 9.9
+     - 0
+     - 179
+     - 1416
+     - 1237
+     - -78
+   * - fs
+     - fs_085C_1v62
+     - fs_n40C_1v62
+     - PPPPPPPP
+     - 1
+     - 214
+     - 1142
+     - 34
+     - 12.5
+     - -129
+     - 184
+     - 1270
+     - 1085
+     - -48
 
 At every process the trim condition gives the least split of the two, so the guard step of
-@GUARD_RANGE@ stands above a loss that is zero or negative. A die with its offset at 6 sigma
-reads at its shipped code at every corner with at least @GUARD_MARGIN@ of data-line split to
-spare. The model puts the probability that one read fails at 1e@LOG_FAIL@ or less at the shipped
+14 to 34 mV (6.2 to 12.5 ps) stands above a loss that is zero or negative. A die with its offset at 6 sigma
+reads at its shipped code at every corner with at least 1085 mV of data-line split to
+spare. The model puts the probability that one read fails at 1e-42 or less at the shipped
 code, a figure set by the far tail of the cell-current spread. It means only that no read failure
 is expected from the offset, the noise and the current spread modelled here, and it says nothing
 of defects, which the self-test is for.
@@ -421,7 +509,7 @@ corners of the standard-cell library with a 5 % derate.
 Results
 -------
 
-Every figure below comes from one ``make check`` on a clean clone of commit @COMMIT@, the run that
+Every figure below comes from one ``make check`` on a clean clone of commit 6605d82, the run that
 ``.ci/run`` makes, unless its row names another run. The Source column says what was simulated.
 "Macro" is the whole macro in transistors with its four slices from their extracted layout
 (capacitance only) and every other block from its schematic with estimated wire loads.
@@ -430,7 +518,349 @@ model on block runs at the corner, and "logic" the controller's RTL or its route
 margins are the least of 100 mismatch samples at 1.62 V. The model's offset sigma comes from 40
 mismatch samples. Every other figure comes from nominal devices.
 
-@RESULTS_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - sf_085C_1v62
+     - fs_n40C_1v62
+     - Source
+     - Bench
+   * - Checkerboard and inverse at typical, bits correct
+     - 512 min
+     - 512
+     -
+     -
+     -
+     -
+     - macro
+     - checkerboard
+   * - Checkerboard and inverse, bits correct
+     - 512 min
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - macro
+     - checkerboard
+   * - Access time, worst read (ns)
+     - 5.0 max
+     - 1.27
+     - 1.89
+     - 1.00
+     - 1.56
+     - 1.57
+     - macro
+     - checkerboard
+   * - RSNM at 1.62 V, least of 100 samples (mV)
+     - 90 min
+     - 297
+     - 323
+     - 264
+     - 228
+     - 355
+     - schematic
+     - margins
+   * - Write margin at 1.62 V, least of 100 samples (mV)
+     - 250 min
+     - 547
+     - 522
+     - 569
+     - 651
+     - 440
+     - schematic
+     - margins
+   * - Bit-line split at SAE at the shipped code (mV)
+     - 120 min
+     - 1582
+     - 1484
+     - 1703
+     - 1452
+     - 1379
+     - macro
+     - trim
+   * - Wake-up, PD to Q of the first read (ns)
+     - 20 max
+     - 13.1
+     - 13.7
+     - 12.9
+     - 13.5
+     - 13.4
+     - macro
+     - wake
+   * - Array-rail current in retention (uA)
+     - 4 max
+     -
+     -
+     - 0.42
+     -
+     -
+     - macro
+     - retention
+   * - Supply current at 50 MHz (uA)
+     - 150 max
+     - 98.5
+     -
+     -
+     -
+     -
+     - macro
+     - power
+   * - Hold SNM at 0.9 V, stretch (mV)
+     - 80 min
+     - 384
+     - 402
+     - 355
+     - 353
+     - 336
+     - schematic
+     - hold
+   * - Model against transistors, split at SAE (%)
+     - 15 max
+     - 2.07
+     - 1.49
+     - 3.76
+     - 1.84
+     - 3.58
+     - model against read path
+     - model
+   * - Self-test bench, failures
+     - 0 max
+     - 0
+     -
+     -
+     -
+     -
+     - logic
+     - bist
+   * - Outputs unknown after reset
+     - 0 max
+     - 0
+     -
+     -
+     -
+     -
+     - logic
+     - bist
+   * - Routed controller, violations
+     - 0 max
+     - 0
+     -
+     -
+     -
+     -
+     - logic
+     - flow
+   * - Routed controller, worst setup slack (ns)
+     - 0 min
+     - 3.621
+     -
+     -
+     -
+     -
+     - logic
+     - flow
+   * - Routed controller, worst hold slack (ns)
+     - 0 min
+     - 0.180
+     -
+     -
+     -
+     -
+     - logic
+     - flow
+   * - Address pass, bits correct
+     - 256 min
+     - 256
+     -
+     -
+     -
+     -
+     - macro
+     - address
+   * - Q held through writes
+     - 64 min
+     - 64
+     - 64
+     - 64
+     - 64
+     - 64
+     - macro
+     - checkerboard
+   * - Cells kept through wake-up
+     - 256 min
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256
+     - macro
+     - wake
+   * - Word-line peak before the first edge (mV)
+     - 100 max
+     - 9.5
+     - 6.3
+     - 14.7
+     - 8.6
+     - 6.0
+     - macro
+     - wake
+   * - VDDP at release (mV)
+     - 100 max
+     - 13.9
+     - 15.4
+     - 15.8
+     - 18.5
+     - 7.9
+     - macro
+     - wake
+   * - Word lines wrong, row decoder
+     - 0 max
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - row_decoder
+   * - Bit group reads correct
+     - 4 min
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+     - schematic
+     - column
+   * - Trim delay rises with the code
+     - 1 min
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - trim_delay
+   * - Release to VDDP detector (ns)
+     - 5 max
+     - 1.89
+     - 2.68
+     - 1.42
+     - 2.37
+     - 2.29
+     - schematic
+     - power_control
+   * - Release to HOLD low (ns)
+     - 8 max
+     - 3.55
+     - 5.12
+     - 2.70
+     - 4.64
+     - 4.23
+     - schematic
+     - power_control
+   * - Slice alone, reads correct
+     - 4 min
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+     - slice
+     - slice_rw
+
+The self-test and flow rows have no corner, since RTL simulation has none and the flow times its
+own slow and fast corners. Their one run stands in the tt_027C_1v80 column. The split row is
+the trim bench's split at the code that its search ships, code 1 at every corner.
+
+The ``model`` bench also prints the figures below at each corner. The offset is the input offset
+of the sense latch, its mean over 40 mismatch samples plus the drawn latch's offset against the
+schematic's, which the bench resolves to 8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - sf_085C_1v62
+     - fs_n40C_1v62
+   * - Cell read current at VDD (uA)
+     - 212.9
+     - 154.5
+     - 285.2
+     - 170.8
+     - 160.2
+   * - Cell current spread, sigma (%)
+     - 4.6
+     - 6.0
+     - 3.7
+     - 5.0
+     - 6.2
+   * - Bit-line and data-line capacitance (fF)
+     - 17.0, 19.7
+     - 18.0, 20.3
+     - 15.8, 19.1
+     - 16.1, 19.2
+     - 18.2, 20.4
+   * - Word-line rise, 0 to VDD (ps)
+     - 138
+     - 188
+     - 113
+     - 171
+     - 141
+   * - Latch offset, mean of samples and drawn (mV)
+     - 13.2, -8
+     - 5.6, 8
+     - 19.6, 0
+     - 9.6, 8
+     - 8.2, 0
+   * - Latch offset, sigma (mV)
+     - 32.5
+     - 31.4
+     - 27.1
+     - 26.9
+     - 29.4
+   * - Latch input noise, estimate (mV rms)
+     - 0.74
+     - 0.45
+     - 1.16
+     - 0.95
+     - 0.43
+   * - Data-line split a 6-sigma die needs (mV)
+     - 200
+     - 202
+     - 182
+     - 179
+     - 184
+   * - Least 6-sigma margin over the codes (mV)
+     - 1289
+     - 1192
+     - 1423
+     - 1218
+     - 1053
+   * - Model against transistors, split at the data lines (%)
+     - 3.3
+     - 2.1
+     - 7.0
+     - 3.2
+     - 3.9
+   * - log10 of the read-failure probability at code 1
+     - -85
+     - -42
+     - -136
+     - -78
+     - -48
+
+The latch's offset sigma of 27 to 33 mV is larger than its input pair alone would give, because
+the cross-coupled pairs and the precharge devices add their own mismatch. A 6-sigma die still
+needs only about 200 mV of the 1.2 V or more that the data lines carry at SAE.
 
 Curves
 ------

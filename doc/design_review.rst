@@ -65,7 +65,8 @@ whose figures the README's results give.
        bit-line capacitance. RBL carries a dummy mux leg and data line.
      - ``trim`` bench prints the split at the trip and at SAE for every code. The ``model`` bench
        predicts the split at SAE from its block runs and reads every code on the read path in
-       transistors. @MODEL_AGREEMENT@
+       transistors. In the clean-clone run of 6605d82 the two agree within
+       1.5 to 3.8 % over the eight codes at the five corners (row ``model_agreement``).
    * - ``.noise`` of the sense latch with SAE held low or high gives a failure probability of
        one half or zero.
      - moderate
@@ -73,7 +74,8 @@ whose figures the README's results give.
        latch balances. XA and XB sit at VDD/2 behind 1 H, so the input pair integrates onto them,
        and the noise is integrated over their 3 dB band. The model rejects noise that is not
        finite, zero or negative.
-     - ``model`` bench at every corner. @NOISE@ ``tests/test_model.py`` checks the integral
+     - ``model`` bench at every corner. The estimate came to 0.43 to 1.16 mV rms over bands of 2.5 to 10 GHz in the
+       clean-clone run of 6605d82, against an offset sigma of 27 to 33 mV. ``tests/test_model.py`` checks the integral
        against kT/C, and rejects noise given as inf, NaN, 0, a missing file and a garbled one.
    * - CI time with every whole-macro bench writing the array.
      - moderate
@@ -98,7 +100,10 @@ whose figures the README's results give.
      - The trim is set at 1.62 V and 85 C, and the guard code must add more split than a die
        loses from there to its corner. The model checks a die with its latch offset at 6 sigma
        at its shipped code at every corner.
-     - ``make trim-guard``, outside CI. @TRIM_GUARD@ The ``model`` bench prints the 6-sigma
+     - ``make trim-guard``, outside CI. On commit 6605d82 the trim condition gave the least
+       split of the two runs of every process, the guard code added 14 to 34 mV (6.2 to
+       12.5 ps) against a loss of 0 mV or less, and a 6-sigma die kept at least 1085 mV of
+       data-line split above its need at its shipped code, code 1. The ``model`` bench prints the 6-sigma
        margin at every corner in CI.
    * - The read butterfly held its bit lines through the precharge devices alone. At
        ss_n40C_1v62 nominal the bit line fell to 0.23 V during the sweep and RSNM read 439 mV,
@@ -135,9 +140,11 @@ whose figures the README's results give.
      - ``.option klu`` and a 2 ns step ceiling in the macro's transient decks, one slow ramp a
        side for the write margin in place of 91 stepped levels, Q alone preset in the benches
        that start from a preset state, and every run's time printed from ngspice's ``rusage``.
-     - The clean-clone ``make check`` summed 9,023 s over 553 runs, within the 11,000 s ceiling
-       and 1,023 s over the 8,000 s aim, and its longest run took 1,280 s. ``.ci/run`` took 22
-       minutes on 8 cores. ``tests/test_bench_times.py`` covers the reading of the run times.
+     - Before the model and the logic, the clean-clone ``make check`` summed 9,023 s over 553
+       runs. With them, the clean-clone run of 6605d82 summed 10,096 s over 633 runs, within the
+       11,000 s ceiling and 2,096 s over the 8,000 s aim, and its longest run took 1,346 s.
+       ``.ci/run`` took 1,654 s (28 minutes) on 8 cores. ``tests/test_bench_times.py`` covers
+       the reading of the run times.
    * - An ABBA input pair with dummies at its ends puts both A drains on the outer diffusions, so
        XA carries about 1.1 fF more than XB, which moved the latch's trip by about 70 mV at tt.
      - serious
@@ -154,14 +161,18 @@ whose figures the README's results give.
      - The bit line is integrated with the cell current taken from a table against the bit-line
        and word-line voltages, zero once the bit line reaches 0 V, and the word line rises as a
        ramp of the decoder's measured rise.
-     - ``model`` bench against the transistor read path at every code and corner. @SPLIT_CASE@
+     - ``model`` bench against the transistor read path at every code and corner. At ss_n40C_1v62 and code 1 the model gives 1447 mV against
+       the transistors' 1458 mV, and the worst error over all codes and corners is 3.8 %, at
+       ff_085C_1v98 (clean-clone run of 6605d82).
    * - The failure probability compared the latch offset with the bit-line split, while the
        latch sees the data lines, which lag through the mux leg.
      - moderate
      - The model carries the mux leg's conductance and the data-line capacitance, and judges the
        failure and the 6-sigma margin on the data-line split.
      - ``model`` bench, which prints the data-line split of the model and of the transistors for
-       every code. @DATA_CASE@
+       every code. The data-line split lies up to 90 mV under the bit-line split, and the
+       model's data-line split agrees with the transistors' within 2.1 to 7.0 % at the five
+       corners (clean-clone run of 6605d82).
    * - The replica's access devices drawn at another width than the array's were planned as the
        model's planted fault, but the split at SAE lies within 0.1 to 0.5 V of the rail, so a
        replica at twice its current moved ``split_error_pct`` to 4.2 % at tt_027C_1v80 only.

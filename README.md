@@ -5,7 +5,12 @@ reveille-ram is a single-port synchronous SRAM hard macro of 64 words by 4 bits 
 duty-cycled image sensor. The array of 16 rows by 16 six-transistor cells sits on its own rail,
 VDDA, which the chip lowers to 1.0 V between frames while a PMOS header turns the periphery off.
 A read is timed by a replica bit line whose trip passes through a current-starved delay with a
-3-bit trim before it fires the four StrongARM sense latches.
+3-bit trim before it fires the four StrongARM sense latches. A March C- self-test controller in
+synthesisable SystemVerilog comes with the macro.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the macro's reference manual: its
+ports, timing parameters, operating conditions, the shipped trim procedure, the read model, the
+self-test controller, every row's figure at every corner and the main curves.
 
 ```
  CLK CE WE A[5:0] D[3:0] TRIM[2:0]                          PD
@@ -43,26 +48,45 @@ benches) after the rising edge.
 ## Results
 
 Every figure below was printed by the bench named in its row during one `make check` on a clean
-clone of commit eec91da, the run that `.ci/run` makes, on a machine with 8 cores. The four slices
-of the macro are simulated from their extracted layout (capacitance only) and the rest of the
-macro from the schematic with estimated wire loads, which the Source column calls "macro". The
-margins are the least of 100 mismatch samples at each corner, on the schematic cell. Every
-other figure comes from nominal devices.
+clone of commit 6605d82, the run that `.ci/run` makes, on a machine with 8 cores. It ended
+`SIGNOFF PASS reveille` and `SIGNOFF PASS slice`, and every planted fault was caught. The four
+slices of the macro are simulated from their extracted layout (capacitance only) and the rest of
+the macro from the schematic with estimated wire loads, which the Source column calls "macro".
+The margins are the least of 100 mismatch samples at each corner, on the schematic cell. The
+model row compares the Python model on its block runs with the read path in transistors, with
+the slice extracted. The self-test and flow rows have no corner and stand in the first column.
+Every other figure comes from nominal devices. The datasheet gives the same figures with the
+model's parameters at each corner.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, bits correct | 512 | 512 | 512 | 512 | 512 | 512 | macro | checkerboard |
-| Access time, worst read (ns) | 5.0 | 1.27 | 1.89 | 1.00 | 1.56 | 1.57 | macro | checkerboard |
-| RSNM at 1.62 V, least of 100 samples (mV) | 90 | 297 | 323 | 264 | 228 | 355 | schematic | margins |
-| Write margin at 1.62 V, least of 100 samples (mV) | 250 | 547 | 522 | 569 | 651 | 440 | schematic | margins |
-| Bit-line split at SAE after trim (mV) | 120 | 1582 | 1484 | 1703 | 1452 | 1379 | macro | trim |
-| Wake-up to first correct read (ns) | 20 | 13.1 | 13.7 | 12.9 | 13.5 | 13.4 | macro | wake |
-| Cells kept through wake-up | 256 | 256 | 256 | 256 | 256 | 256 | macro | wake |
-| Array-rail current in retention (uA) | 4 | | | 0.42 | | | macro | retention |
-| Supply current at 50 MHz (uA) | 150 | 98.5 | | | | | macro | power |
-| Hold SNM at 0.9 V, stretch (mV) | 80 | 384 | 402 | 355 | 353 | 336 | schematic | hold |
-| Address pass, bits correct | 256 | 256 | | | | | macro | address |
-| Slice alone, reads correct | 4 | 4 | 4 | 4 | 4 | 4 | extracted slice | slice_rw |
+| Checkerboard and inverse at typical, bits correct | 512 min | 512 |  |  |  |  | macro | checkerboard |
+| Checkerboard and inverse, bits correct | 512 min | 512 | 512 | 512 | 512 | 512 | macro | checkerboard |
+| Access time, worst read (ns) | 5.0 max | 1.27 | 1.89 | 1.00 | 1.56 | 1.57 | macro | checkerboard |
+| RSNM at 1.62 V, least of 100 samples (mV) | 90 min | 297 | 323 | 264 | 228 | 355 | schematic | margins |
+| Write margin at 1.62 V, least of 100 samples (mV) | 250 min | 547 | 522 | 569 | 651 | 440 | schematic | margins |
+| Bit-line split at SAE at the shipped code (mV) | 120 min | 1582 | 1484 | 1703 | 1452 | 1379 | macro | trim |
+| Wake-up, PD to Q of the first read (ns) | 20 max | 13.1 | 13.7 | 12.9 | 13.5 | 13.4 | macro | wake |
+| Array-rail current in retention (uA) | 4 max |  |  | 0.42 |  |  | macro | retention |
+| Supply current at 50 MHz (uA) | 150 max | 98.5 |  |  |  |  | macro | power |
+| Hold SNM at 0.9 V, stretch (mV) | 80 min | 384 | 402 | 355 | 353 | 336 | schematic | hold |
+| Model against transistors, split at SAE (%) | 15 max | 2.07 | 1.49 | 3.76 | 1.84 | 3.58 | model against read path | model |
+| Self-test bench, failures | 0 max | 0 |  |  |  |  | logic | bist |
+| Outputs unknown after reset | 0 max | 0 |  |  |  |  | logic | bist |
+| Routed controller, violations | 0 max | 0 |  |  |  |  | logic | flow |
+| Routed controller, worst setup slack (ns) | 0 min | 3.621 |  |  |  |  | logic | flow |
+| Routed controller, worst hold slack (ns) | 0 min | 0.180 |  |  |  |  | logic | flow |
+| Address pass, bits correct | 256 min | 256 |  |  |  |  | macro | address |
+| Q held through writes | 64 min | 64 | 64 | 64 | 64 | 64 | macro | checkerboard |
+| Cells kept through wake-up | 256 min | 256 | 256 | 256 | 256 | 256 | macro | wake |
+| Word-line peak before the first edge (mV) | 100 max | 9.5 | 6.3 | 14.7 | 8.6 | 6.0 | macro | wake |
+| VDDP at release (mV) | 100 max | 13.9 | 15.4 | 15.8 | 18.5 | 7.9 | macro | wake |
+| Word lines wrong, row decoder | 0 max | 0 | 0 | 0 | 0 | 0 | schematic | row_decoder |
+| Bit group reads correct | 4 min | 4 | 4 | 4 | 4 | 4 | schematic | column |
+| Trim delay rises with the code | 1 min | 1 | 1 | 1 | 1 | 1 | schematic | trim_delay |
+| Release to VDDP detector (ns) | 5 max | 1.89 | 2.68 | 1.42 | 2.37 | 2.29 | schematic | power_control |
+| Release to HOLD low (ns) | 8 max | 3.55 | 5.12 | 2.70 | 4.64 | 4.23 | schematic | power_control |
+| Slice alone, reads correct | 4 min | 4 | 4 | 4 | 4 | 4 | extracted slice | slice_rw |
 
 The read butterfly holds both bit lines at VDD with bench sources while the rest of the column
 stays attached. The write margin ramps one bit line of a closed cell from VDD to 0 V in 400 ns at
@@ -78,8 +102,21 @@ bench writes the inverse of each word it holds, and reads alternate between 0xF 
 the slices as schematic it read 88.9 uA at tt_027C_1v80, so the extracted slices add about
 10 uA.
 
-The corners crossed outside CI (`make crossings`) are recorded in doc/corner_crossings.rst.
-Every block works and meets its rows there.
+### Read model, trim and self-test
+
+The `model` bench takes the model's parameters from block runs at each corner and reads every
+trim code on the read path in transistors. The model's split at SAE agrees with the transistors'
+within 1.5 to 3.8 %. The sense latch's offset sigma over 40 mismatch samples is 27 to 33 mV, so a
+die with its offset at 6 sigma needs about 200 mV at the latch, against 1.05 V or more of spare
+split at every code and corner. `make trim-guard` trims such a die at 1.62 V and 85 C for each
+process and reads it at its specification corner: it ships with code 1 and keeps at least
+1085 mV above its need. The shipped procedure is `python3 -m reveille.trim FILE`.
+
+The March C- controller passes the clean macro model and flags each of five planted model faults
+at the first word that March C- must find. It routes on sky130hd at 50 MHz with no violation,
+3.62 ns of setup slack and 0.18 ns of hold slack at the library's slow and fast corners with a
+5 % derate. The control block's worst setup is 0.12 ns and worst hold 0.34 ns at ss_n40C_1v62,
+and a write needs 0.18 ns of CLK high (`make timing`, doc/input_timing.rst).
 
 ### Access path at the first read
 
@@ -138,28 +175,31 @@ sum at most 11,000 s, aims at 8,000 s, and holds every run within 30 minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| checkerboard | 5 | 1279.5 | 6035.9 | 2037 |
-| margins | 500 | 3.7 | 1151.6 | 337 |
-| trim | 5 | 137.2 | 580.9 | 2031 |
-| address | 1 | 571.5 | 571.5 | 2033 |
-| wake | 5 | 39.2 | 154.9 | 2031 |
-| row_decoder | 5 | 29.4 | 138.2 | 576 |
-| planted fault row_decoder_a3_low | 5 | 26.9 | 130.0 | 576 |
-| column | 5 | 19.2 | 87.0 | 716 |
-| power | 1 | 86.1 | 86.1 | 2030 |
-| trim_delay | 5 | 7.3 | 35.9 | 227 |
-| retention | 1 | 18.8 | 18.8 | 2030 |
-| slice_rw | 5 | 3.9 | 18.3 | 158 |
+| checkerboard | 5 | 1346.0 | 6386.7 | 2037 |
+| margins | 500 | 4.2 | 1145.4 | 337 |
+| address | 1 | 640.5 | 640.5 | 2033 |
+| trim | 5 | 138.6 | 601.0 | 2031 |
+| planted fault bitcell_access_minimum (model) | 40 | 29.2 | 299.7 | 905 |
+| model | 40 | 23.0 | 268.2 | 905 |
+| wake | 5 | 40.5 | 158.5 | 2031 |
+| planted fault row_decoder_a3_low | 5 | 33.6 | 153.1 | 576 |
+| row_decoder | 5 | 33.1 | 149.4 | 576 |
+| column | 5 | 23.7 | 108.2 | 716 |
+| power | 1 | 89.1 | 89.1 | 2030 |
+| trim_delay | 5 | 8.6 | 40.4 | 227 |
+| retention | 1 | 22.4 | 22.4 | 2030 |
+| slice_rw | 5 | 4.3 | 19.7 | 158 |
 | power_control | 5 | 1.8 | 8.3 | 141 |
-| hold | 5 | 1.2 | 5.7 | 109 |
-| All benches | 553 | 1279.5 | 9023.2 | |
+| hold | 5 | 1.3 | 5.9 | 109 |
+| All ngspice runs | 633 | 1346.0 | 10096.4 | |
 
-The sum of 9,023 s is within the ceiling and 1,023 s over the aim. The checkerboard at five
-corners takes two thirds of it, at about 4.7 s a cycle of the whole macro, and its 256 cycles
-are the specification's pattern. The longest run, the checkerboard at ss_n40C_1v62, took 21
-minutes. A margins sample took 2.3 s on average and 3.7 s at the most with eight runs sharing
-the cores. The whole `.ci/run` took 1,332 s (22 minutes) on 8 cores. A 2-core machine was not tried. From the
-sum it would take about 80 minutes of the 120 that a landing allows.
+The sum of 10,096 s is within the ceiling and 2,096 s over the aim. The checkerboard at five
+corners takes almost two thirds of it, at about 5 s a cycle of the whole macro, and its 256
+cycles are the specification's pattern. The model bench and its planted fault add 568 s. The
+longest run, the checkerboard at ss_n40C_1v62, took 22 minutes. The self-test bench and the
+flow run no ngspice and print their own wall time, 0.2 s and 92 s. The whole `.ci/run` took
+1,654 s (28 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
+about 85 minutes of the 120 that a landing allows.
 
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
 keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.
@@ -177,23 +217,29 @@ into `doc/checkerboard_tt.png`. The second runs the tests and the whole sign-off
     make check
 
 `make check` regenerates the typed-out netlists and decks and fails if they differ from the
-committed ones, runs the unit tests of the measurement code (`python3 -m unittest discover -s
-tests -t .`), builds the slice's GDS from `layout/slice.tcl` with Magic, then runs `signoff run`
-on each configuration in `signoff/`. It prints each bench's run time, the slice's matched-net
-capacitances and `signoff/pending`. `.ci/run` installs the distribution packages it needs and
-calls `make check`.
+committed ones, runs the unit tests (`python3 -m unittest discover -s tests -t .`), builds the
+slice's GDS from `layout/slice.tcl` with Magic, then runs `signoff run` on each configuration in
+`signoff/`. It prints each bench's run time, the slice's matched-net capacitances and
+`signoff/pending`. `.ci/run` installs the distribution packages it needs and calls `make check`.
 
-`make crossings` runs each block's shortest bench once at the corners that cross the supply and
-temperature ranges, from `crossings/reveille_crossings.toml`. CI does not run it.
+These targets run outside CI, and their results are recorded in the documents named.
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make crossings` | Each block's shortest bench at the corners that cross the supply and temperature ranges | doc/corner_crossings.rst |
+| `make timing` | Setup, hold and the least CLK high of a write on the control block at ss, ff and fs | doc/input_timing.rst |
+| `make trim-guard` | The model bench at 1.62 V and 85 C for each process and at the specification's corners, and the shipped code of a 6-sigma die | doc/datasheet.rst, Trim |
+| `make datasheet-plots` | The datasheet's curves from the last `make check` | doc/*.png |
 
 ## Tools
 
-The project needs ngspice, Magic, GNU make, Python 3 with venv, and `signoff`, the sign-off
-command that judges every bench against the specification's rows and runs the slice's DRC
-(KLayout and Magic) and LVS (Magic and netgen). Only a last line of `SIGNOFF PASS` from `signoff
-run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`. The Python packages (NumPy and Matplotlib) are installed by the Makefile into
-`build/venv`.
+The project needs ngspice, Magic, GNU make, Python 3 with venv, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts (`FLOW_HOME`, `/opt/orfs/flow` when unset), and
+`signoff`, the sign-off command that judges every bench against the specification's rows and
+runs the slice's DRC (KLayout and Magic) and LVS (Magic and netgen). Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`. The Python packages (NumPy and Matplotlib) are installed by the
+Makefile into `build/venv`.
 
 ## Layout of the repository
 
@@ -202,8 +248,11 @@ run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed i
 | `circuits/` | One block a file, hand-written SPICE. `column`, `slice` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
 | `layout/` | `slice.tcl`, the Magic script that draws the column slice. Its GDS is built, never committed. |
 | `benches/` | ngspice decks. `checkerboard`, `address`, `margins` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
-| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the trim procedure, the slice's capacitance report. |
+| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench and the input-timing benches. |
+| `rtl/` | The March C- self-test controller, the behavioural macro model, the self-checking bench and the reset test. |
+| `flow/` | The OpenROAD flow settings, constraints and script for the self-test controller. |
 | `tests/` | Unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`. |
 | `signoff/` | The sign-off configurations of the macro and the slice, the copies of the locked limits and the pending list. |
-| `crossings/` | The configuration of the crossing corners, outside CI. |
-| `doc/` | Design review, cell sizing, corner crossings, notes on design failures and the plots. |
+| `crossings/` | The configurations of the crossing corners and of the trim condition, outside CI. |
+| `characterisation/` | The configuration of the input-timing benches, outside CI. |
+| `doc/` | Datasheet, design review, cell sizing, corner crossings, input timing, notes on design failures and the plots. |

@@ -163,7 +163,9 @@ whose figures the README's results give.
        ramp of the decoder's measured rise.
      - ``model`` bench against the transistor read path at every code and corner. At ss_n40C_1v62 and code 1 the model gives 1447 mV against
        the transistors' 1458 mV, and the worst error over all codes and corners is 3.8 %, at
-       ff_085C_1v98 (clean-clone run of 6605d82).
+       ff_085C_1v98 (clean-clone run of 6605d82). As a second method, the
+       read path's transistor split at code 1 lies 1.8 to 3.7 % under the ``trim`` bench's
+       split of the whole macro at every corner (1458 against 1484 mV at ss_n40C_1v62).
    * - The failure probability compared the latch offset with the bit-line split, while the
        latch sees the data lines, which lag through the mux leg.
      - moderate
@@ -194,3 +196,12 @@ whose figures the README's results give.
        margin, and the benches change inputs 1 ns after the edge.
      - ``make timing``, outside CI, hold of every input group at ss and ff
        (``doc/input_timing.rst``).
+   * - In a write, WDEN rises with WLEN, before PRE_B has turned the precharge off. In the
+       checkerboard at ss_n40C_1v62 (clean-clone run of 6605d82) WLEN rose 0.33 ns after CLK,
+       the selected BLB had fallen 100 mV by 0.55 ns and PRE_B rose at 0.60 ns, so for about
+       0.2 ns the write driver pulls against the precharge devices through the mux leg.
+     - minor
+     - No change here. The word line rises at 0.68 ns, after PRE_B, so no cell sees the early
+       fall, and the cost is in the supply current, 98.5 uA against 150 uA. Gating WDEN with
+       PRE_B would remove it.
+     - ``checkerboard`` waveform of the write of word 1 at ss_n40C_1v62, ``power`` at tt.

@@ -90,7 +90,9 @@ within 1 ps of a run held to 50 ps steps.
 Results
 -------
 
-Every figure below was printed by one ``make timing`` run. All figures come from the schematic of
+Every figure below was printed by one ``make timing`` run on the sources committed as 94d51cf,
+taken before the benches' reading of signoff's environment moved into ``reveille/signoff_run.py``,
+which changed no deck. All figures come from the schematic of
 the control block with the loads above, on nominal devices.
 
 .. list-table::

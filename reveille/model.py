@@ -12,7 +12,7 @@ from reveille.waveform import MeasureError
 
 CODES = 8
 BOLTZMANN = 1.380649e-23
-# integration step of the bit-line and replica equations, well under the 10 ps of a trim step
+# integration step of the bit-line and replica equations, well under the smallest trim step of 4 ps
 TIME_STEP = 0.5e-12
 # no read path here takes 20 ns, so a bit line that has not tripped by then is a wrong parameter
 TIME_LIMIT = 20e-9

@@ -14,6 +14,10 @@ from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from generate_benches import RUN_TIME, high, ns, pwl  # noqa: E402
+
 ROWS = 16
 REPLICA_CELLS = 4
 # mismatch samples of the cell and of the latch, each its own instance so that each draws its own devices
@@ -33,20 +37,6 @@ CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
 # the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
 WORD_LINE_LEVELS = 12
 FIGURE = re.compile(r"^model_figure\s+(\S+)\s+=\s+(\S+)\s*$")
-
-
-def ns(seconds):
-    return f"{seconds * 1e9:.4f}n"
-
-
-def step_wave(steps, first):
-    """A PWL text from (time, level) steps, each a 100 ps ramp."""
-    points, level = [f"0 {first:.4f}"], first
-    for when, value in steps:
-        if value != level:
-            points += [f"{ns(when)} {level:.4f}", f"{ns(when + 100e-12)} {value:.4f}"]
-            level = value
-    return "pwl(" + " ".join(points) + ")"
 
 
 def includes(header, netlist):
@@ -128,7 +118,7 @@ def word_line_deck(header, netlist):
     lines += [f"XGROUP{c} vdd vdd wl5 vdd 0 bitcell" for c in range(4)]
     lines += ["* estimated wire load", "CWIRE_GROUP wl5 0 1.2f",
               ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5)",
-              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5)", "rusage all", ".endc", ".end"]
+              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5)", RUN_TIME, ".endc", ".end"]
     return lines
 
 
@@ -159,7 +149,7 @@ def sweep_deck(header, netlist, vdd):
               f"dc VCELLBL {vdd:.4f} 0 -0.02 VCELLWL 0 {vdd:.4f} {vdd / WORD_LINE_LEVELS:.5f}",
               "wrdata cell_current.txt v(cell_bl) v(cell_wl) i(VCELLBL)",
               f"dc VMUXBL 0.02 {vdd:.4f} 0.02", "wrdata mux.txt v(mux_bl) i(VMUXDL)",
-              "rusage all", ".endc", ".end"]
+              RUN_TIME, ".endc", ".end"]
     return lines
 
 
@@ -191,7 +181,7 @@ def capacitance_deck(header, netlist, vdd):
             control += [f"alter VBIAS dc={level:.4f}", "ac lin 1 100meg 100meg",
                         f"let c_{node}_{n} = 1/(2*pi*100e6*mag(v(group_{node})))",
                         f"echo model_figure c_{node}_{n} = $&c_{node}_{n}"]
-    control += ["rusage all", ".endc", ".end"]
+    control += [RUN_TIME, ".endc", ".end"]
     return lines + control
 
 
@@ -207,7 +197,7 @@ def cell_spread_deck(header, netlist):
     lines += [".control", "op"]
     lines += [f"let sample{n} = vsample{n}#branch" for n in range(SAMPLES)]
     lines += [f"echo model_figure cell_sample{n} = $&sample{n}" for n in range(SAMPLES)]
-    return lines + ["rusage all", ".endc", ".end"]
+    return lines + [RUN_TIME, ".endc", ".end"]
 
 
 def offset_staircase():
@@ -243,7 +233,7 @@ def offset_deck(header, netlist, vdd):
     stop = steps * DECISION_PERIOD
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save v(diff) {outputs}", f"tran 20p {ns(stop)} 0 200p",
-              f"wrdata latch_samples.txt v(diff) {outputs}", "rusage all", ".endc", ".end"]
+              f"wrdata latch_samples.txt v(diff) {outputs}", RUN_TIME, ".endc", ".end"]
     return lines, steps
 
 
@@ -258,8 +248,7 @@ def nominal_deck(header, netlist, vdd, slope):
         ramp += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
                  f"{ns(start + 2.6e-9)} {vdd:.4f}"]
         for i in range(3):
-            level = vdd if (code >> i) & 1 else 0.0
-            trim[i].append((start - 0.5e-9, level))
+            trim[i].append((start - 0.5e-9, high((code >> i) & 1)))
     lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
     lines += includes(header, netlist)
     lines += ["VDD vdd 0 {vdd}", "",
@@ -273,7 +262,7 @@ def nominal_deck(header, netlist, vdd, slope):
               "VRBL rbl 0 pwl(0 " + f"{vdd:.4f} " + " ".join(ramp) + ")",
               "XTRIP rbl rbl_trip vdd 0 inverter_x1",
               "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
-    lines += [f"VTRIM{i} trim{i} 0 {step_wave(trim[i], 0.0)}" for i in range(3)]
+    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)]
     lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its load of four latches and wire",
               "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
               "* estimated wire load", "CWIRE_SAE sae 0 10f"]
@@ -282,7 +271,7 @@ def nominal_deck(header, netlist, vdd, slope):
     stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * 4e-9)
     probes = "v(diff) v(slice_out) v(schematic_out) v(rbl) v(rbl_trip) v(sae)"
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
-              f"tran 20p {ns(stop)} 0 50p", f"wrdata nominal.txt {probes}", "rusage all", ".endc", ".end"]
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata nominal.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines, steps
 
 
@@ -314,7 +303,7 @@ def noise_deck(header, netlist, vdd):
               "echo model_figure metastable_v = $&balance", "echo model_figure pair_level = $&level",
               "alter VSB dc=$&level", "alter VRB dc=$&level",
               "noise v(xa,xb) VDL dec 20 1meg 200g", "setplot noise1",
-              "wrdata noise.txt inoise_spectrum onoise_spectrum", "rusage all", ".endc", ".end"]
+              "wrdata noise.txt inoise_spectrum onoise_spectrum", RUN_TIME, ".endc", ".end"]
     return lines
 
 
@@ -329,23 +318,23 @@ def read_path_deck(header, netlist, vdd):
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         row = READ_ROWS[code % 2]
-        pre += [(start - 0.4e-9, vdd), (start + WORD_LINE_TIME + 0.3e-9, 0.0)]
-        wlen += [(start, 0.0), (start + WORD_LINE_TIME, vdd)]
-        busy += [(start, 0.0), (start + WORD_LINE_TIME + 0.2e-9, vdd)]
+        pre += [(start - 0.4e-9, high(True)), (start + WORD_LINE_TIME + 0.3e-9, high(False))]
+        wlen += [(start, high(False)), (start + WORD_LINE_TIME, high(True))]
+        busy += [(start, high(False)), (start + WORD_LINE_TIME + 0.2e-9, high(True))]
         for i in range(4):
-            rows[i].append((start - 2e-9, vdd if (row >> i) & 1 else 0.0))
+            rows[i].append((start - 2e-9, high((row >> i) & 1)))
         for i in range(3):
-            trim[i].append((start - 2e-9, vdd if (code >> i) & 1 else 0.0))
+            trim[i].append((start - 2e-9, high((code >> i) & 1)))
 
     lines += ["* cycle nets through inverters, as control drives them",
-              f"VWLENIN wlen_in 0 {step_wave(wlen, vdd)}", "XWLEN wlen_in wlen vdd 0 inverter_x4",
-              f"VPREIN pre_in 0 {step_wave(pre, 0.0)}", "XPRE1 pre_in pre_n vdd 0 inverter_x4",
+              f"VWLENIN wlen_in 0 {pwl(wlen, high(True))}", "XWLEN wlen_in wlen vdd 0 inverter_x4",
+              f"VPREIN pre_in 0 {pwl(pre, high(False))}", "XPRE1 pre_in pre_n vdd 0 inverter_x4",
               "XPRE2 pre_n pre_b vdd 0 inverter_x16",
-              f"VBUSYIN busy_in 0 {step_wave(busy, vdd)}", "XBUSY busy_in busy vdd 0 inverter_x1", ""]
+              f"VBUSYIN busy_in 0 {pwl(busy, high(True))}", "XBUSY busy_in busy vdd 0 inverter_x1", ""]
     for i in range(4):
-        lines.append(f"VRA{i} ra{i} 0 {step_wave(rows[i], 0.0)}")
+        lines.append(f"VRA{i} ra{i} 0 {pwl(rows[i], high(False))}")
     for i in range(3):
-        lines.append(f"VTRIM{i} trim{i} 0 {step_wave(trim[i], 0.0)}")
+        lines.append(f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}")
     lines += ["", "* decoder and the bit group, the slice's column selected",
               f"XDECODER ra0 ra1 ra2 ra3 wlen 0 {' '.join(word_lines)} vdd 0 row_decoder",
               slice_instance("XSLICE", "bl0", "blb0", word_lines, "pre_b", "vdd", "dl", "dlb", "sae", "out")]
@@ -367,7 +356,7 @@ def read_path_deck(header, netlist, vdd):
     stop = READ_START + model.CODES * READ_PERIOD
     probes = ("v(wlen) v(wl5) v(wl6) v(xreplica.rbl) v(rbl_trip) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q)")
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
-              f"tran 20p {ns(stop)} 0 50p", f"wrdata read_path.txt {probes}", "rusage all", ".endc", ".end"]
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata read_path.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines
 
 

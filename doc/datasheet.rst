@@ -509,7 +509,7 @@ corners of the standard-cell library with a 5 % derate.
 Results
 -------
 
-Every figure below comes from one ``make check`` on a clean clone of commit 6605d82, the run that
+Every figure below comes from one ``make check`` on a clean clone of commit 1d365de, the run that
 ``.ci/run`` makes, unless its row names another run. The Source column says what was simulated.
 "Macro" is the whole macro in transistors with its four slices from their extracted layout
 (capacitance only) and every other block from its schematic with estimated wire loads.

@@ -65,7 +65,7 @@ whose figures the README's results give.
        bit-line capacitance. RBL carries a dummy mux leg and data line.
      - ``trim`` bench prints the split at the trip and at SAE for every code. The ``model`` bench
        predicts the split at SAE from its block runs and reads every code on the read path in
-       transistors. In the clean-clone run of 6605d82 the two agree within
+       transistors. In the clean-clone run of 1d365de the two agree within
        1.5 to 3.8 % over the eight codes at the five corners (row ``model_agreement``).
    * - ``.noise`` of the sense latch with SAE held low or high gives a failure probability of
        one half or zero.
@@ -75,7 +75,7 @@ whose figures the README's results give.
        and the noise is integrated over their 3 dB band. The model rejects noise that is not
        finite, zero or negative.
      - ``model`` bench at every corner. The estimate came to 0.43 to 1.16 mV rms over bands of 2.5 to 10 GHz in the
-       clean-clone run of 6605d82, against an offset sigma of 27 to 33 mV. ``tests/test_model.py`` checks the integral
+       clean-clone run of 1d365de, against an offset sigma of 27 to 33 mV. ``tests/test_model.py`` checks the integral
        against kT/C, and rejects noise given as inf, NaN, 0, a missing file and a garbled one.
    * - CI time with every whole-macro bench writing the array.
      - moderate
@@ -141,9 +141,9 @@ whose figures the README's results give.
        side for the write margin in place of 91 stepped levels, Q alone preset in the benches
        that start from a preset state, and every run's time printed from ngspice's ``rusage``.
      - Before the model and the logic, the clean-clone ``make check`` summed 9,023 s over 553
-       runs. With them, the clean-clone run of 6605d82 summed 10,096 s over 633 runs, within the
-       11,000 s ceiling and 2,096 s over the 8,000 s aim, and its longest run took 1,346 s.
-       ``.ci/run`` took 1,654 s (28 minutes) on 8 cores. ``tests/test_bench_times.py`` covers
+       runs. With them, the clean-clone run of 1d365de summed 10,202 s over 633 runs, within the
+       11,000 s ceiling and 2,202 s over the 8,000 s aim, and its longest run took 1,380 s.
+       ``.ci/run`` took 1,626 s (27 minutes) on 8 cores. ``tests/test_bench_times.py`` covers
        the reading of the run times.
    * - An ABBA input pair with dummies at its ends puts both A drains on the outer diffusions, so
        XA carries about 1.1 fF more than XB, which moved the latch's trip by about 70 mV at tt.
@@ -163,7 +163,7 @@ whose figures the README's results give.
        ramp of the decoder's measured rise.
      - ``model`` bench against the transistor read path at every code and corner. At ss_n40C_1v62 and code 1 the model gives 1447 mV against
        the transistors' 1458 mV, and the worst error over all codes and corners is 3.8 %, at
-       ff_085C_1v98 (clean-clone run of 6605d82). As a second method, the
+       ff_085C_1v98 (clean-clone run of 1d365de). As a second method, the
        read path's transistor split at code 1 lies 1.8 to 3.7 % under the ``trim`` bench's
        split of the whole macro at every corner (1458 against 1484 mV at ss_n40C_1v62).
    * - The failure probability compared the latch offset with the bit-line split, while the
@@ -174,7 +174,7 @@ whose figures the README's results give.
      - ``model`` bench, which prints the data-line split of the model and of the transistors for
        every code. The data-line split lies up to 90 mV under the bit-line split, and the
        model's data-line split agrees with the transistors' within 2.1 to 7.0 % at the five
-       corners (clean-clone run of 6605d82).
+       corners (clean-clone run of 1d365de).
    * - The replica's access devices drawn at another width than the array's were planned as the
        model's planted fault, but the split at SAE lies within 0.1 to 0.5 V of the rail, so a
        replica at twice its current moved ``split_error_pct`` to 4.2 % at tt_027C_1v80 only.

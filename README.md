@@ -48,7 +48,7 @@ benches) after the rising edge.
 ## Results
 
 Every figure below was printed by the bench named in its row during one `make check` on a clean
-clone of commit 6605d82, the run that `.ci/run` makes, on a machine with 8 cores. It ended
+clone of commit 1d365de, the run that `.ci/run` makes, on a machine with 8 cores. It ended
 `SIGNOFF PASS reveille` and `SIGNOFF PASS slice`, and every planted fault was caught. The four
 slices of the macro are simulated from their extracted layout (capacitance only) and the rest of
 the macro from the schematic with estimated wire loads, which the Source column calls "macro".
@@ -175,30 +175,30 @@ sum at most 11,000 s, aims at 8,000 s, and holds every run within 30 minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| checkerboard | 5 | 1346.0 | 6386.7 | 2037 |
-| margins | 500 | 4.2 | 1145.4 | 337 |
-| address | 1 | 640.5 | 640.5 | 2033 |
-| trim | 5 | 138.6 | 601.0 | 2031 |
-| planted fault bitcell_access_minimum (model) | 40 | 29.2 | 299.7 | 905 |
-| model | 40 | 23.0 | 268.2 | 905 |
-| wake | 5 | 40.5 | 158.5 | 2031 |
-| planted fault row_decoder_a3_low | 5 | 33.6 | 153.1 | 576 |
-| row_decoder | 5 | 33.1 | 149.4 | 576 |
-| column | 5 | 23.7 | 108.2 | 716 |
-| power | 1 | 89.1 | 89.1 | 2030 |
-| trim_delay | 5 | 8.6 | 40.4 | 227 |
-| retention | 1 | 22.4 | 22.4 | 2030 |
-| slice_rw | 5 | 4.3 | 19.7 | 158 |
-| power_control | 5 | 1.8 | 8.3 | 141 |
-| hold | 5 | 1.3 | 5.9 | 109 |
-| All ngspice runs | 633 | 1346.0 | 10096.4 | |
+| checkerboard | 5 | 1380.4 | 6532.8 | 2037 |
+| margins | 500 | 4.2 | 1175.0 | 337 |
+| address | 1 | 644.9 | 644.9 | 2033 |
+| trim | 5 | 143.8 | 603.3 | 2031 |
+| model | 40 | 24.0 | 262.4 | 905 |
+| planted fault bitcell_access_minimum (model) | 40 | 19.6 | 242.1 | 905 |
+| wake | 5 | 41.2 | 165.0 | 2031 |
+| row_decoder | 5 | 32.7 | 147.1 | 576 |
+| planted fault row_decoder_a3_low | 5 | 30.1 | 138.3 | 576 |
+| column | 5 | 24.6 | 104.6 | 716 |
+| power | 1 | 94.4 | 94.4 | 2030 |
+| trim_delay | 5 | 7.7 | 37.0 | 227 |
+| retention | 1 | 22.3 | 22.3 | 2030 |
+| slice_rw | 5 | 3.9 | 19.1 | 158 |
+| power_control | 5 | 1.8 | 8.1 | 141 |
+| hold | 5 | 1.2 | 5.4 | 109 |
+| All ngspice runs | 633 | 1380.4 | 10201.8 | |
 
-The sum of 10,096 s is within the ceiling and 2,096 s over the aim. The checkerboard at five
+The sum of 10,202 s is within the ceiling and 2,202 s over the aim. The checkerboard at five
 corners takes almost two thirds of it, at about 5 s a cycle of the whole macro, and its 256
-cycles are the specification's pattern. The model bench and its planted fault add 568 s. The
-longest run, the checkerboard at ss_n40C_1v62, took 22 minutes. The self-test bench and the
+cycles are the specification's pattern. The model bench and its planted fault add 505 s. The
+longest run, the checkerboard at ss_n40C_1v62, took 23 minutes. The self-test bench and the
 flow run no ngspice and print their own wall time, 0.2 s and 92 s. The whole `.ci/run` took
-1,654 s (28 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
+1,626 s (27 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
 about 85 minutes of the 120 that a landing allows.
 
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench

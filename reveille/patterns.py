@@ -57,13 +57,3 @@ def address_cycles():
 def expected_reads(cycles):
     """(cycle index, expected word) of every read."""
     return [(n, c.data) for n, c in enumerate(cycles) if not c.write]
-
-
-def cell_node(column, row, side="q"):
-    """The storage node of a cell in the macro, as the benches probe it.
-
-    The four slices are simulated from their flat extracted layout, where the schematic's
-    xcell3/q becomes the net xcell3_q, while the twelve columns stay hierarchical."""
-    if column % 4 == 0:
-        return f"v(xdut.xslice{column // 4}.xcell{row}_{side})"
-    return f"v(xdut.xcolumn{column}.xcell{row}.{side})"

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from reveille import butterfly, patterns, reads, schedule, sweeps
+from reveille import butterfly, nodes, patterns, reads, schedule, sweeps
 from reveille.waveform import MeasureError, first_crossing, load
 
 
@@ -68,10 +68,10 @@ def access_run(table, cycles, with_access, probes=()):
 
 # stages of the access path, each from the previous line's crossing, with the edge it takes
 STAGES = [
-    ("stage_wlen_ns", "v(xdut.wlen)", True),
-    ("stage_word_line_ns", "v(xdut.wl0)", True),
-    ("stage_trip_ns", "v(xdut.xreplica.rbl)", False),
-    ("stage_sae_ns", "v(xdut.sae)", True),
+    ("stage_wlen_ns", nodes.macro("wlen"), True),
+    ("stage_word_line_ns", nodes.word_line(0), True),
+    ("stage_trip_ns", nodes.replica("rbl"), False),
+    ("stage_sae_ns", nodes.macro("sae"), True),
 ]
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from reveille import patterns, reads, schedule
+from reveille import nodes, patterns, reads, schedule
 from reveille.post import print_figure, run_command, run_folder, supply
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
@@ -97,11 +97,11 @@ def wake():
     vdd = supply()
     half = vdd / 2
     folder = run_folder()
-    word_lines = ["v(xdut.xreplica.rwl)"] + [f"v(xdut.wl{row})" for row in range(ROWS)]
+    word_lines = [nodes.replica("rwl")] + [nodes.word_line(row) for row in range(ROWS)]
     outputs = [f"v(q{i})" for i in range(4)]
-    signals = load(folder / "wake.txt", required=["time", "v(pd)", "v(clk)", "v(xdut.vddp)"]
+    signals = load(folder / "wake.txt", required=["time", "v(pd)", "v(clk)", nodes.macro("vddp")]
                    + outputs + word_lines)
-    cells = [patterns.cell_node(column, row) for column in range(COLUMNS) for row in range(ROWS)]
+    cells = [nodes.cell_node(column, row) for column in range(COLUMNS) for row in range(ROWS)]
     held = load(folder / "wake_cells.txt", required=["time"] + cells)
     time = signals["time"]
 
@@ -113,13 +113,13 @@ def wake():
         raise MeasureError("no rising CLK edge after PD falls")
     before = time <= edge
     peak = max(float(signals[name][before].max()) for name in word_lines)
-    vddp = value_at(time, signals["v(xdut.vddp)"], release)
+    vddp = value_at(time, signals[nodes.macro("vddp")], release)
 
     end = float(held["time"][-1])
     kept = 0
     for column in range(COLUMNS):
         for row in range(ROWS):
-            level = value_at(held["time"], held[patterns.cell_node(column, row)], end)
+            level = value_at(held["time"], held[nodes.cell_node(column, row)], end)
             kept += int((level > half) == bool(preset_bit(column, row)))
 
     problems = []

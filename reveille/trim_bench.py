@@ -5,7 +5,7 @@ import pathlib
 import subprocess
 import sys
 
-from reveille import patterns, schedule, trim
+from reveille import nodes, patterns, schedule, trim
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
@@ -47,11 +47,11 @@ def trim_waves():
 
 def bit_lines():
     found = sorted({c for address in READ_WORDS for c in columns(address)})
-    return [f"v(xdut.bl{c})" for c in found] + [f"v(xdut.blb{c})" for c in found]
+    return [nodes.bit_line(c) for c in found] + [nodes.bit_line_bar(c) for c in found]
 
 
 def probes():
-    return (["v(clk)"] + [f"v(q{i})" for i in range(BITS)] + ["v(xdut.rbl_trip)", "v(xdut.sae)"]
+    return (["v(clk)"] + [f"v(q{i})" for i in range(BITS)] + [nodes.macro("rbl_trip"), nodes.macro("sae")]
             + bit_lines())
 
 
@@ -114,7 +114,7 @@ def rising(signals, name, level, start, stop, what):
 
 def split(signals, address, when):
     time = signals["time"]
-    return min(abs(value_at(time, signals[f"v(xdut.bl{c})"], when) - value_at(time, signals[f"v(xdut.blb{c})"], when))
+    return min(abs(value_at(time, signals[nodes.bit_line(c)], when) - value_at(time, signals[nodes.bit_line_bar(c)], when))
                for c in columns(address))
 
 
@@ -131,8 +131,8 @@ def judge(signals, vdd):
             edge = schedule.edge_time(cycle)
             clock = rising(signals, "v(clk)", half, edge - schedule.PERIOD / 4, edge + schedule.PERIOD / 4, what)
             window = clock + schedule.PERIOD / 2
-            trip = rising(signals, "v(xdut.rbl_trip)", half, clock, window, what)
-            sae = rising(signals, "v(xdut.sae)", half, clock, window, what)
+            trip = rising(signals, nodes.macro("rbl_trip"), half, clock, window, what)
+            sae = rising(signals, nodes.macro("sae"), half, clock, window, what)
             at_trip.append(split(signals, address, trip))
             at_sae.append(split(signals, address, sae))
             sample = clock + 0.95 * schedule.PERIOD

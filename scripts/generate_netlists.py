@@ -1,4 +1,4 @@
-"""Types out the regular netlists of reveille_ram: column, slice and the top level."""
+"""Types out the regular netlists of reveille_ram: column, slice, array and the top level."""
 
 import argparse
 import pathlib
@@ -48,7 +48,7 @@ def column_body(kind):
 
 
 def array_instances():
-    lines = ["* array, bit b in physical columns 4b to 4b+3, column address s in column 4b+s"]
+    lines = ["* bit b in physical columns 4b to 4b+3, column address s in column 4b+s"]
     for bit in range(BITS):
         for select in range(COLUMNS_PER_BIT):
             column = COLUMNS_PER_BIT * bit + select
@@ -61,14 +61,41 @@ def array_instances():
     return lines
 
 
+def bus(name, count):
+    return " ".join(f"{name}{i}" for i in range(count))
+
+
+def array_ports():
+    return (f"RA0 RA1 RA2 RA3 WLEN HOLD PRE_B {bus('SEL', COLUMNS_PER_BIT)} {bus('SEL_B', COLUMNS_PER_BIT)} "
+            f"WDEN {bus('DW', BITS)} SAE {bus('OUT', BITS)} {bus('OUT_B', BITS)} RBL_TRIP VDDA VDDP VSS")
+
+
+def array_netlist():
+    lines = [
+        HEADER.rstrip(),
+        f".subckt array {array_ports()}",
+        "",
+        "* row decoder",
+        f"XDECODER RA0 RA1 RA2 RA3 WLEN HOLD {word_lines()} VDDP VSS row_decoder",
+        "",
+        "* replica column and its trip",
+        "XREPLICA WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS replica",
+        "",
+    ]
+    lines += array_instances()
+    lines.append(".ends array")
+    return "\n".join(lines) + "\n"
+
+
 def top_netlist():
-    address = " ".join(f"A{i}" for i in range(6))
-    data = " ".join(f"D{i}" for i in range(BITS))
-    outputs = " ".join(f"Q{i}" for i in range(BITS))
-    sense = " ".join(f"OUT{i}" for i in range(BITS))
-    selects = " ".join(f"SEL{i}" for i in range(COLUMNS_PER_BIT))
-    selects_b = " ".join(f"SEL_B{i}" for i in range(COLUMNS_PER_BIT))
-    write_data = " ".join(f"DW{i}" for i in range(BITS))
+    address = bus("A", 6)
+    data = bus("D", BITS)
+    outputs = bus("Q", BITS)
+    sense = bus("OUT", BITS)
+    selects = bus("SEL", COLUMNS_PER_BIT)
+    selects_b = bus("SEL_B", COLUMNS_PER_BIT)
+    write_data = bus("DW", BITS)
+    sense_b = bus("OUT_B", BITS)
     lines = [
         HEADER.rstrip(),
         f".subckt reveille_ram CLK CE WE {address} {data} TRIM0 TRIM1 TRIM2 PD {outputs} VDD VDDA VSS",
@@ -80,16 +107,14 @@ def top_netlist():
         f"XCONTROL CLK CE WE {address} {data} HOLD TRIP_DELAYED {sense} RA0 RA1 RA2 RA3 WLEN PRE_B",
         f"+ {selects} {selects_b} WDEN {write_data} SAE {outputs} VDDP VSS control",
         "",
-        "* row decoder",
-        f"XDECODER RA0 RA1 RA2 RA3 WLEN HOLD {word_lines()} VDDP VSS row_decoder",
+        "* decoder, replica and columns",
+        f"XARRAY RA0 RA1 RA2 RA3 WLEN HOLD PRE_B {selects} {selects_b} WDEN {write_data} SAE {sense}",
+        f"+ {sense_b} RBL_TRIP VDDA VDDP VSS array",
         "",
         "* sense timing",
-        "XREPLICA WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS replica",
         "XTRIM RBL_TRIP TRIP_DELAYED TRIM0 TRIM1 TRIM2 VDDP VSS trim_delay",
-        "",
+        ".ends reveille_ram",
     ]
-    lines += array_instances()
-    lines.append(".ends reveille_ram")
     return "\n".join(lines) + "\n"
 
 
@@ -102,6 +127,7 @@ def main():
         raise SystemExit(f"generate_netlists: no folder {out}")
     for kind in ("column", "slice"):
         (out / f"{kind}.spice").write_text(column_body(kind))
+    (out / "array.spice").write_text(array_netlist())
     (out / "reveille_ram.spice").write_text(top_netlist())
 
 

@@ -11,16 +11,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from reveille import patterns, schedule  # noqa: E402
+from reveille import nodes, patterns, schedule  # noqa: E402
 from reveille.waveform import MeasureError, load  # noqa: E402
 
 TRACES = [
     ("v(clk)", "CLK"),
-    ("v(xdut.wl0)", "WL[0]"),
-    ("v(xdut.xreplica.rbl)", "RBL"),
-    ("v(xdut.sae)", "SAE"),
-    ("v(xdut.bl1)", "BL[1]"),
-    ("v(xdut.blb1)", "BLB[1]"),
+    (nodes.word_line(0), "WL[0]"),
+    (nodes.replica("rbl"), "RBL"),
+    (nodes.macro("sae"), "SAE"),
+    (nodes.bit_line(1), "BL[1]"),
+    (nodes.bit_line_bar(1), "BLB[1]"),
     ("v(q0)", "Q[0]"),
 ]
 

@@ -8,6 +8,9 @@ module reveille_bist_bench_case #(
     parameter int alias_to = 0,
     parameter int coupling_word = -1,
     parameter int coupling_bit = 0,
+    parameter int set_coupling_word = -1,
+    parameter int set_coupling_victim = 0,
+    parameter int set_coupling_bit = 0,
     parameter int q_stuck_bit = -1,
     parameter bit q_stuck_value = 1'b0
 ) (
@@ -37,6 +40,8 @@ module reveille_bist_bench_case #(
         .stuck_word(stuck_word), .stuck_bit(stuck_bit), .stuck_value(stuck_value),
         .alias_from(alias_from), .alias_to(alias_to),
         .coupling_word(coupling_word), .coupling_bit(coupling_bit),
+        .set_coupling_word(set_coupling_word), .set_coupling_victim(set_coupling_victim),
+        .set_coupling_bit(set_coupling_bit),
         .q_stuck_bit(q_stuck_bit), .q_stuck_value(q_stuck_value)
     ) macro (
         .CLK(clk), .CE(ce), .WE(we), .A(address), .D(data), .PD(power_down), .Q(q)
@@ -51,7 +56,7 @@ endmodule
 
 module reveille_bist_bench;
 
-    localparam int CASES = 6;
+    localparam int CASES = 7;
     localparam int TIMEOUT_CYCLES = 1000;
 
     // reads, and again writes, in one March C- pass over 64 words
@@ -116,6 +121,12 @@ module reveille_bist_bench;
         .clk, .reset, .power_down, .start, .busy(busy[5]), .done(done[5]), .fail(fail[5]),
         .fail_address(fail_address[5]), .fail_bits(fail_bits[5]),
         .violations(violations[5]), .reads(reads[5]), .writes(writes[5])
+    );
+
+    reveille_bist_bench_case #(.set_coupling_word(29), .set_coupling_victim(35), .set_coupling_bit(2)) late_coupling (
+        .clk, .reset, .power_down, .start, .busy(busy[6]), .done(done[6]), .fail(fail[6]),
+        .fail_address(fail_address[6]), .fail_bits(fail_bits[6]),
+        .violations(violations[6]), .reads(reads[6]), .writes(writes[6])
     );
 
     // macro model driven straight from the bench, to show that it catches late inputs
@@ -237,8 +248,10 @@ module reveille_bist_bench;
     // element 1, and word 37 reads 0 at its r1 in element 2. Element 1 writes 1 into word 44
     // through word 12 before it reaches the r0 of word 44. The w1 of element 1 at word 20 flips
     // bit 1 of word 21 just before the r0 of word 21. Q3 stuck at 0 passes element 1 and fails at
-    // the first r1, word 0 in element 2. Element 0 rewrites every word, so a second run fails at
-    // the same place.
+    // the first r1, word 0 in element 2. The w0 of word 29 sets bit 2 of word 35 in elements 2 and
+    // 4, but element 2 reads word 35 as 1 anyway and element 4 has passed word 35 already, so only
+    // the last element's r0 sees it. Element 0 rewrites every word, so a second run fails at the
+    // same place.
     task automatic check_cases(input int run);
         check_case(run, 0, "clean macro", 1'b0, 6'd0, 4'b0000);
         check_case(run, 1, "cell word 10 bit 0 stuck at 1", 1'b1, 6'd10, 4'b0001);
@@ -246,6 +259,7 @@ module reveille_bist_bench;
         check_case(run, 3, "word 12 aliased onto word 44", 1'b1, 6'd44, 4'b1111);
         check_case(run, 4, "bit 1 of word 20 inverting bit 1 of word 21", 1'b1, 6'd21, 4'b0010);
         check_case(run, 5, "Q bit 3 stuck at 0", 1'b1, 6'd0, 4'b1000);
+        check_case(run, 6, "w0 of word 29 setting bit 2 of word 35", 1'b1, 6'd35, 4'b0100);
     endtask
 
     initial begin

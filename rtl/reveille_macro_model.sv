@@ -13,6 +13,9 @@ module reveille_macro_model #(
     parameter int alias_to = 0,
     parameter int coupling_word = -1,
     parameter int coupling_bit = 0,
+    parameter int set_coupling_word = -1,
+    parameter int set_coupling_victim = 0,
+    parameter int set_coupling_bit = 0,
     parameter int q_stuck_bit = -1,
     parameter bit q_stuck_value = 1'b0
 ) (
@@ -27,6 +30,7 @@ module reveille_macro_model #(
 
     localparam logic [3:0] STUCK_MASK = stuck_word >= 0 ? 4'b0001 << stuck_bit : 4'b0000;
     localparam logic [3:0] COUPLING_MASK = 4'b0001 << coupling_bit;
+    localparam logic [3:0] SET_COUPLING_MASK = 4'b0001 << set_coupling_bit;
     localparam logic [3:0] Q_STUCK_MASK = q_stuck_bit >= 0 ? 4'b0001 << q_stuck_bit : 4'b0000;
 
     logic [3:0] memory [64];
@@ -74,6 +78,11 @@ module reveille_macro_model #(
                 && ^(previous & COUPLING_MASK) !== 1'bx && ^(memory[index] & COUPLING_MASK) !== 1'bx
                 && (previous & COUPLING_MASK) != (memory[index] & COUPLING_MASK))
             store(index + 1, memory[index + 1] ^ COUPLING_MASK);
+
+        // a write that takes the set-coupled bit from 1 to 0 sets the same bit of the victim word
+        if (index == set_coupling_word && (previous & SET_COUPLING_MASK) === SET_COUPLING_MASK
+                && (memory[index] & SET_COUPLING_MASK) === 4'b0000)
+            store(set_coupling_victim, memory[set_coupling_victim] | SET_COUPLING_MASK);
     endtask
 
     // an access whose inputs moved too late reads or writes unknown data

@@ -6,7 +6,7 @@ SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
 # signoff starts the post scripts with python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists generated test layout checkerboard check crossings trim-guard datasheet-plots timing clean
+.PHONY: all setup netlists generated test layout checkerboard check crossings trim-guard datasheet-plots timing write-waveform clean
 
 all: check
 
@@ -83,6 +83,15 @@ trim-guard: netlists layout
 	python3 -m reveille.trim_guard $(TRIM_GUARD_OUT)/trim/spec/model $(TRIM_GUARD_OUT)/corners/spec/model || status=1; \
 	python3 scripts/bench_times.py $(TRIM_GUARD_OUT)/trim $(TRIM_GUARD_OUT)/corners || status=1; \
 	exit $$status
+
+# the first write of the power bench at the slow and fast corners, outside CI, to show WDEN after PRE_B
+WRITE_OUT = build/write
+
+write-waveform: netlists layout
+	signoff sim signoff/reveille.toml power --corner ss_n40C_1v62,ff_085C_1v98 -j 2 --out $(WRITE_OUT)
+	python3 scripts/plot_write.py doc/write_precharge.png \
+	    ss_n40C_1v62=$(WRITE_OUT)/spec/power/ss_n40C_1v62/power.txt \
+	    ff_085C_1v98=$(WRITE_OUT)/spec/power/ff_085C_1v98/power.txt
 
 # the datasheet's curves from the last full sign-off run, outside CI
 datasheet-plots: setup

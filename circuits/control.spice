@@ -69,7 +69,12 @@ XSELB2 SEL2 SEL_B2 VDDP VSS inverter_x4
 XSELB3 SEL3 SEL_B3 VDDP VSS inverter_x4
 
 * write enable
-XWDEN1 WLEN WE_L WDEN_B VDDP VSS nand2_x1
+* WDEN waits two stages after PRE_B crosses, so the precharge devices are off before the write
+* driver pulls a bit line. Gated by PRE_B alone, WDEN rose 4 ps before PRE_B reached 90 % of VDD
+* at ff_085C_1v98.
+XWDENP1 PRE_B PRE_N_WRITE VDDP VSS inverter_x1
+XWDENP2 PRE_N_WRITE PRE_WRITE VDDP VSS inverter_x1
+XWDEN1 PRE_WRITE WLEN WE_L WDEN_B VDDP VSS nand3_x1
 XWDEN2 WDEN_B WDEN VDDP VSS inverter_x4
 
 * sense enable, reads only

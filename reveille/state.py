@@ -160,9 +160,37 @@ def power_reads():
             for n, cycle in enumerate(power_cycles()) if not cycle.write]
 
 
+# precharge counts as off once PRE_B is within a tenth of VDD of the rail, and a write as started
+# once WDEN has risen a tenth of VDD
+PRECHARGE_OFF = 0.9
+WRITE_STARTED = 0.1
+
+
+def write_gap(signals, cycles, vdd):
+    """Least time from PRE_B reaching 90 % of VDD to WDEN reaching 10 % of VDD over the writes.
+
+    A negative gap means that a write driver pulled a bit line while precharge was still on."""
+    time = signals["time"]
+    gaps = []
+    for n, cycle in enumerate(cycles):
+        if not cycle.write:
+            continue
+        edge = POWER_FIRST_EDGE + n * schedule.PERIOD
+        stop = edge + schedule.PERIOD / 2
+        precharge_off = first_crossing(time, signals[nodes.macro("pre_b")], PRECHARGE_OFF * vdd, True, edge, stop)
+        write_start = first_crossing(time, signals[nodes.macro("wden")], WRITE_STARTED * vdd, True, edge, stop)
+        if math.isnan(precharge_off) or math.isnan(write_start):
+            raise MeasureError(f"write cycle {n}: PRE_B or WDEN does not rise within half a period of its edge")
+        gaps.append(write_start - precharge_off)
+    if not gaps:
+        raise MeasureError("the run holds no write")
+    return min(gaps)
+
+
 def power():
     vdd = supply()
-    signals = load(run_folder() / "power.txt", required=["time", "v(clk)"] + [f"v(q{i})" for i in range(4)])
+    signals = load(run_folder() / "power.txt", required=["time", "v(clk)", nodes.macro("pre_b"), nodes.macro("wden")]
+                   + [f"v(q{i})" for i in range(4)])
     time = signals["time"]
     expected = power_reads()
     verdict = reads.judge_reads(signals, expected, vdd, schedule.PERIOD)
@@ -173,6 +201,7 @@ def power():
     stop = start + POWER_MEASURED * schedule.PERIOD
     drawn = current(signals, "vvdd") + current(signals, "vvdda")
     print_figure("idd_ua", mean_over(time, drawn, start, stop) * 1e6)
+    print_figure("write_gap_ns", write_gap(signals, power_cycles(), vdd) * 1e9)
 
 
 COMMANDS = {"retention": retention, "wake": wake, "power": power}

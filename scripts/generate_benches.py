@@ -195,7 +195,9 @@ def power_bench():
     lines = macro("power: whole macro at 50 MHz, alternating read and write, pattern preset",
                   waves, clock_source(state.POWER_FIRST_EDGE, len(cycles)),
                   extra=["* pattern"] + cell_presets(patterns.checkerboard_word, "{vdd}") + [""])
-    probes = ["v(clk)"] + [f"v({q})" for q in OUTPUTS] + ["i(vvdd)", "i(vvdda)"]
+    probes = (["v(clk)"] + [f"v({q})" for q in OUTPUTS] + ["i(vvdd)", "i(vvdda)", nodes.macro("pre_b"),
+              nodes.macro("wden"), nodes.macro("wlen")] + [nodes.bit_line(c) for c in range(COLUMNS)]
+              + [nodes.bit_line_bar(c) for c in range(COLUMNS)])
     stop = state.POWER_FIRST_EDGE + len(cycles) * schedule.PERIOD + 2e-9
     return lines + supplies_and(probes, stop, "power.txt")
 

@@ -57,3 +57,22 @@ def address_cycles():
 def expected_reads(cycles):
     """(cycle index, expected word) of every read."""
     return [(n, c.data) for n, c in enumerate(cycles) if not c.write]
+
+
+def array_address(row, select):
+    return row << 2 | select
+
+
+# The array bench writes row 3 at column address 1 and row 12 at column address 2 with
+# alternating bits, reads both back, then writes and reads the inverse. Every bit group so holds
+# and returns both values, and every sense-latch output changes on every read.
+ARRAY_CYCLES = [
+    Cycle(True, array_address(3, 1), 0x5),
+    Cycle(True, array_address(12, 2), 0xA),
+    Cycle(False, array_address(3, 1), 0x5),
+    Cycle(False, array_address(12, 2), 0xA),
+    Cycle(True, array_address(3, 1), 0xA),
+    Cycle(True, array_address(12, 2), 0x5),
+    Cycle(False, array_address(12, 2), 0x5),
+    Cycle(False, array_address(3, 1), 0xA),
+]

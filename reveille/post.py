@@ -126,7 +126,29 @@ def hold():
     print_figure("snm_mv", butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"]) * 1e3)
 
 
-COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold}
+def array_reads():
+    """Each read of the array bench with its WLEN edge, expected word and the word read before it."""
+    found = []
+    previous = 0
+    for n, cycle in enumerate(patterns.ARRAY_CYCLES):
+        if not cycle.write:
+            found.append(reads.Read(schedule.array_start(n) + schedule.ARRAY_WLEN_ON, cycle.data, previous))
+            previous = cycle.data
+    return found
+
+
+def array_rw():
+    outputs = [f"v(out{i})" for i in range(4)]
+    signals = load(run_folder() / "array_rw.txt", required=["time", "v(wlen)"] + outputs)
+    verdict = reads.judge_reads(signals, array_reads(), supply(), schedule.ARRAY_PERIOD,
+                                clock="v(wlen)", output="v(out{})")
+    print_figure("bits_correct", verdict.bits_correct)
+    for error in verdict.errors:
+        print(f"array_rw: {error}", file=sys.stderr)
+
+
+COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold,
+            "array_rw": array_rw}
 
 
 def run_command(commands, argv=None, description=__doc__):

@@ -272,7 +272,73 @@ def margins_bench():
     return lines
 
 
+# the array comes from the configuration, and the bench adds the macro's sense timing and drivers
+ARRAY_BENCH_CELLS = ["trim_delay", "inverter_x1", "inverter_x4", "inverter_x16", "nand2_x1"]
+
+
+def array_waves():
+    """Level steps of every control net of the array bench, at the times its cycle plan gives."""
+    names = ([f"ra{i}" for i in range(4)] + ["wlen", "pre_b", "wden", "read"]
+             + [f"sel{i}" for i in range(4)] + [f"sel_b{i}" for i in range(4)] + [f"dw{i}" for i in range(4)])
+    steps = {name: [] for name in names}
+    for i in range(4):
+        steps[f"sel_b{i}"].append((0, "{vdd}"))
+    for n, cycle in enumerate(patterns.ARRAY_CYCLES):
+        start = schedule.array_start(n)
+        row, select = cycle.address >> 2, cycle.address & 3
+        lead = start - schedule.ARRAY_ADDRESS_LEAD
+        for i in range(4):
+            steps[f"ra{i}"].append((lead, high(patterns.bit(row, i))))
+            steps[f"sel{i}"].append((lead, high(i == select)))
+            steps[f"sel_b{i}"].append((lead, high(i != select)))
+            if cycle.write:
+                steps[f"dw{i}"].append((lead, high(patterns.bit(cycle.data, i))))
+        steps["pre_b"] += [(start, "{vdd}"), (start + schedule.ARRAY_PRECHARGE_ON, "0")]
+        steps["wlen"] += [(start + schedule.ARRAY_WLEN_ON, "{vdd}"), (start + schedule.ARRAY_WLEN_OFF, "0")]
+        gate = "wden" if cycle.write else "read"
+        on = schedule.ARRAY_WDEN_ON if cycle.write else 0
+        off = schedule.ARRAY_WLEN_OFF if cycle.write else schedule.ARRAY_READ_OFF
+        steps[gate] += [(start + on, "{vdd}"), (start + off, "0")]
+    return steps
+
+
+def array_bench():
+    ports = ["ra0 ra1 ra2 ra3 wlen 0 pre_b", " ".join(f"sel{i}" for i in range(4)),
+                  " ".join(f"sel_b{i}" for i in range(4)), "wden", " ".join(f"dw{i}" for i in range(4)), "sae",
+                  " ".join(f"out{i}" for i in range(4)), " ".join(f"out_b{i}" for i in range(4)),
+                  "rbl_trip vdda vddp 0 array"]
+    lines = ["array_rw: the array alone writes both values through each bit group and reads them back",
+             GENERATED]
+    lines += [f".include ../circuits/{name}.spice" for name in ARRAY_BENCH_CELLS]
+    lines += ["", "* supplies, the bench's drivers and loads on their own rail",
+              "VVDDP vddp 0 {vdd}", "VVDDA vdda 0 {vdd}", "VBENCH bench 0 {vdd}", "",
+              "XARRAY " + " ".join(ports), "",
+              "* sense timing as in the macro, the trip delayed at code 1 and gated by the read",
+              "XTRIM rbl_trip trip_delayed vddp 0 0 vddp 0 trim_delay",
+              "XSENSE1 trip_delayed read sae_b vddp 0 nand2_x1",
+              "XSENSE2 sae_b sae vddp 0 inverter_x4", "",
+              "* solver", ".option klu", "",
+              "* control nets through two inverter stages, PRE_B through the macro's x16 driver"]
+    for name, level_steps in array_waves().items():
+        second = "inverter_x16" if name == "pre_b" else "inverter_x4"
+        start_level = level_steps[0][1] if level_steps and level_steps[0][0] == 0 else "0"
+        lines.append(f"VSOURCE_{name} source_{name} 0 {pwl([s for s in level_steps if s[0] > 0], start_level)}")
+        lines.append(f"XDRIVE1_{name} source_{name} drive_{name} bench 0 inverter_x1")
+        lines.append(f"XDRIVE2_{name} drive_{name} {name} bench 0 {second}")
+    lines += ["", "* sense latches start from a read of 0, so the first read's rising bits have edges",
+              " ".join([".ic"] + [f"v(out{i})=0 v(out_b{i})={{vdd}}" for i in range(4)])]
+    lines += ["", "* next stage on each sense-latch output, the output gate of control"]
+    lines += [f"XLOAD_out{i} out{i} bench load_out{i} bench 0 nand2_x1" for i in range(4)]
+    probes = ["v(wlen)", "v(sae)", "v(rbl_trip)"] + [f"v(out{i})" for i in range(4)]
+    stop = schedule.array_start(len(patterns.ARRAY_CYCLES))
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
+              f"tran 20p {ns(stop)} 0 50p", "wrdata array_rw.txt " + " ".join(probes), RUN_TIME,
+              ".endc", ".end"]
+    return lines
+
+
 BENCHES = {
+    "array_rw.sp": array_bench,
     "checkerboard.sp": lambda: access_bench(
         "checkerboard: whole macro, checkerboard then its inverse at 50 MHz",
         patterns.checkerboard_cycles(), "checkerboard.txt"),

@@ -65,7 +65,7 @@ def array_address(row, select):
 
 # The array bench writes row 3 at column address 1 and row 12 at column address 2 with
 # alternating bits, reads both back, then writes and reads the inverse. Every bit group so holds
-# and returns both values, and every sense-latch output changes on every read.
+# and returns both values, and every sense-latch output changes on every read after the first.
 ARRAY_CYCLES = [
     Cycle(True, array_address(3, 1), 0x5),
     Cycle(True, array_address(12, 2), 0xA),

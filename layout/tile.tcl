@@ -37,8 +37,8 @@ for {set c 0} {$c < $columns} {incr c} {
     pin BL$c metal2 [expr {$x + $cell_bl}] [expr {$y - 0.05}]
     pin BLB$c metal2 [expr {$x + $cell_blb}] [expr {$y - 0.05}]
 }
-pin VSS metal1 0.05 [expr {$y - $tap_height + 0.43}]
-pin VDDA metal1 0.05 [expr {$y - $tap_height + 0.83}]
+pin VSS metal1 0.05 [expr {$y - $tap_height / 2.0 - 0.4}]
+pin VDDA metal1 0.05 [expr {$y - $tap_height / 2.0 + 0.4}]
 
 # inner nodes of the cell in column 1, row 1 (mirrored), for the capacitance figures
 set base [expr {$tap_height + $cell_height}]

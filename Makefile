@@ -1,4 +1,4 @@
-PYTHON_PACKAGES = numpy==2.4.6 matplotlib==3.11.2
+PYTHON_PACKAGES = numpy==2.4.6 matplotlib==3.11.2 klayout==0.30.12
 VENV = build/venv
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
@@ -25,13 +25,23 @@ netlists: setup
 generated: netlists
 	git diff --exit-code -- circuits benches
 
-# the slice's GDS is built from its script and never committed
-layout: build/layout/slice.gds
+# Every drawn block's GDS is built from its script and never committed. The tile script also
+# runs Magic's DRC on a few rows and columns of cells and extracts them.
+LAYOUT_BLOCKS = tile column slice
+LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/slice.gds: layout/slice.tcl
+layout: $(LAYOUT_GDS)
+
+# Magic goes on after an error in a script, so the GDS is removed first and must exist after
+build/layout/%.gds: layout/%.tcl layout/bitcell.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so Magic has no sky130A technology" >&2; exit 1; }
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
+	rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null
+	@test -f $@ || { echo "make: layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+build/layout/column.gds build/layout/slice.gds: layout/column.tcl
 
 test: setup
 	python3 -m unittest discover -s tests -t .
@@ -50,6 +60,8 @@ check: generated test layout
 	done; \
 	python3 scripts/bench_times.py $(SIGNOFF_OUTPUTS) || status=1; \
 	python3 -m reveille.capacitance build/signoff/slice/netlists/slice.spice || status=1; \
+	python3 -m reveille.tile build/layout/tile/tile.spice || status=1; \
+	python3 scripts/tap_distance.py $(LAYOUT_GDS) || status=1; \
 	echo "open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status

@@ -184,7 +184,7 @@ if {![info exists column_library]} {
     pin SEL metal2 $column_sel [expr {$low + 0.05}]
     pin SEL_B metal2 $column_sel_b [expr {$low + 0.05}]
     pin PRE_B metal1 0.05 $precharge_pre_b
-    puts "column: $cell_width um by [format %.3f [expr {$top + $mux_height}]] um"
+    block_size column
     gds write build/layout/column.gds
     quit -noprompt
 }

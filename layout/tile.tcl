@@ -58,6 +58,10 @@ foreach {why boxes} [drc listall why] {
     foreach b [lrange $boxes 0 2] { puts "    [lmap v $b {expr {$v / 200.0}}]" }
 }
 puts "cell pitch: $cell_width um by $cell_height um, [format %.3f [expr {$cell_width * $cell_height}]] um2"
+if {$errors != 0} {
+    puts stderr "tile: Magic's DRC finds $errors errors"
+    exit 1
+}
 
 file mkdir build/layout/tile
 cd build/layout/tile

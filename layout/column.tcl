@@ -3,9 +3,9 @@ source [file join [file dirname [info script]] bitcell.tcl]
 # metal2 tracks below the cells, and the height of the mux leg region
 set column_dl 0.34
 set column_dlb 4.08
-set column_vddp {1.41 3.01}
-set column_sel 1.8
-set column_sel_b 2.62
+set column_vddp {1.8 2.62}
+set column_sel 1.41
+set column_sel_b 3.01
 set column_vss 2.21
 set mux_height 4.3
 

@@ -29,15 +29,15 @@ set vddp_right [expr {3 * $cell_width + [lindex $column_vddp 0]}]
 # The write driver and latch keep their drawing about an axis at 3.7 and a top at -5.9 from
 # the first slice, moved under the group and below the rails.
 proc X {x} { global axis; return [expr {$x - 3.7 + $axis}] }
-proc Y {y} { return [expr {$y - 0.5}] }
+proc Y {y} { return [expr {$y - 1.0}] }
 
 # Rails under the columns: VDDP and VSS across the group, DL from the first column's DL to the
 # fourth's, DLB from the first column's DLB to the fourth's. DL runs beside VDDP and DLB beside
 # VSS, so that each data line has one supply rail along it.
 set rail_vddp -4.47
-set rail_dl -4.87
-set rail_dlb -5.27
-set rail_vss -5.67
+set rail_dl -5.13
+set rail_dlb -5.79
+set rail_vss -6.45
 rect m1 0 [expr {$rail_vddp - 0.13}] $group [expr {$rail_vddp + 0.13}]
 rect m1 0 [expr {$rail_vss - 0.13}] $group [expr {$rail_vss + 0.13}]
 rect m1 [expr {$column_dl - 0.16}] [expr {$rail_dl - 0.13}] \

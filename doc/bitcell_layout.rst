@@ -48,9 +48,9 @@ Across each half, from the cell edge to the centre:
      - 2.210
      -
 
-The access device's 0.64 um diffusion sits on the inner side of the pull-down's 1.0 um, and the
-two halves' pull-downs face each other across the column edge only where one of them is at its
-narrower width.
+The access device's 0.64 um diffusion sits on the inner side of the pull-down's 1.0 um, so the
+pull-downs of neighbouring columns meet only corner to corner, each facing the other's narrower
+access diffusion.
 
 Height
 ------

@@ -896,4 +896,5 @@ runs of the clean-clone ``make check`` named above. The slice layout was drawn f
 
 .. figure:: slice_layout.png
 
-   The column slice, 8.89 um by 64.83 um, drawn by ``layout/slice.tcl``.
+   The column slice, 17.68 um by 62.22 um, drawn by ``layout/slice.tcl`` on the column of
+   ``layout/column.tcl``.

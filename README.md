@@ -132,35 +132,55 @@ previous one.
 
 ### Slice layout
 
-The column slice (16 cells, precharge and equaliser, one mux leg, the write driver and the sense
-latch) is drawn by `layout/slice.tcl` and passes the kit's KLayout DRC deck and Magic's full
-rules with no error, and LVS with 128 devices and 31 ports matched. The sense latch's input pair
-is a common-centroid row of A A B B B B A A fingers, each letter two fingers around a shared
-drain with TAIL outside, and a dummy finger at each end with TAIL on both sides.
+The bit cell, the column and the slice are drawn by Magic scripts in `layout/`. `bitcell.tcl`
+holds the device procedures, the cell and the tap row, `column.tcl` the column and `slice.tcl`
+the slice; `tile.tcl` draws four columns of six rows with their tap rows, runs Magic's DRC on
+them and extracts them (doc/bitcell_layout.rst). The column is 16 cells in two groups of eight
+between three tap rows, with the precharge and equaliser above and the mux leg below. The slice
+is one column with the write driver and sense latch below it, spanning the bit group's four
+column pitches, and rails under the four pitches carry each column's DL and DLB to them. The
+slice passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS with 159
+devices and 31 ports matched.
+
+The sense latch's input pair is a row of two diffusions, A B and B A, so that the letters read
+A B B A about the row's centre. Each letter is two 0.75/0.4 um fingers around a shared drain
+with TAIL outside, and a dummy at each end of each diffusion has TAIL on both sides. Each
+diffusion is its own mirror image with A and B exchanged, so A and B fingers sit at the same
+distances from the ends of their diffusion. A B B A B A A B in one diffusion would need eight
+fingers of 0.375 um a side, under the kit's 0.42 um transistor width (diff/tap.2). The layout
+script prints each finger's distance from the ends of its diffusion.
+
+| Letter | From the left end (um) | From the right end (um) | Mean |
+|---|---|---|---|
+| A | 1.085, 1.845, 2.605, 3.365 | 3.365, 2.605, 1.845, 1.085 | 2.225, 2.225 |
+| B | 2.605, 3.365, 1.085, 1.845 | 1.845, 1.085, 3.365, 2.605 | 2.225, 2.225 |
 
 | Figure | Value |
 |---|---|
-| Slice | 8.89 um by 64.83 um, 576.34 um2 |
-| Bit cell | 7.4 um by 1.8 um, 13.32 um2, column pitch 7.4 um, row pitch 1.8 um |
+| Slice | 17.68 um by 62.22 um drawn, 1100.0 um2; signoff's `slice.area_um2` 1110.1 |
+| Column | 4.42 um by 34.61 um from the mux leg's lower edge to the precharge's upper edge |
+| Bit cell | 4.42 um by 1.20 um, 5.304 um2, column pitch 4.42 um, row pitch 1.20 um |
+| Tap row | 1.96 um, below row 0, between rows 7 and 8 and above row 15 |
+| Largest diffusion-to-tap distance | 5.55 um in the column and the slice, 3.17 um in the tile |
 
-The VDDP straps stand 0.745 um outside the column pitch on each side. Nothing abuts the slice
-while the other twelve columns stay schematic, but a drawn neighbour would need them moved.
-The twelve schematic columns keep the wire loads estimated before the slice was drawn. Their word
-line carries 0.3 fF a column where the extracted slice has 0.76 fF, so every word line in the macro
-runs about 5 fF light. Their bit lines carry 5.1 fF against the slice's 5.4 fF.
-`make check` prints the extracted wiring capacitance of the matched nets, each net's capacitance
-to VSS and to every other net counted in full (device junctions and gates are not included).
+The twelve schematic columns keep the wire loads estimated before the column was drawn. Their
+word line carries 0.3 fF a column where the extracted slice has 1.33 fF, and their bit lines
+5.1 fF against the slice's 7.10 fF. The slice's DL and DLB include the rails across all four
+pitches of the group. `make check` prints the extracted wiring capacitance of the matched nets,
+each net's capacitance to VSS and to every other net counted in full (device junctions and gates
+are not included), the tile's figures and each drawn block's largest diffusion-to-tap distance
+(`scripts/tap_distance.py`).
 
 | Net | To VSS (fF) | Coupling (fF) | Total (fF) |
 |---|---|---|---|
-| BL | 2.203 | 3.197 | 5.400 |
-| BLB | 2.110 | 3.275 | 5.384 |
-| DL | 2.379 | 3.023 | 5.402 |
-| DLB | 2.343 | 3.072 | 5.416 |
-| XA | 0.535 | 3.068 | 3.603 |
-| XB | 0.532 | 3.060 | 3.592 |
+| BL | 2.835 | 4.268 | 7.103 |
+| BLB | 2.834 | 4.261 | 7.095 |
+| DL | 2.396 | 6.025 | 8.420 |
+| DLB | 3.263 | 5.347 | 8.610 |
+| XA | 0.416 | 3.956 | 4.373 |
+| XB | 0.398 | 3.986 | 4.384 |
 
-BL and BLB differ by 0.28 %, DL and DLB by 0.25 % and XA and XB by 0.30 %, against the 5 % that
+BL and BLB differ by 0.10 %, DL and DLB by 2.22 % and XA and XB by 0.27 %, against the 5 % that
 the layout must keep.
 
 ![slice layout](doc/slice_layout.png)
@@ -218,9 +238,10 @@ into `doc/checkerboard_tt.png`. The second runs the tests and the whole sign-off
 
 `make check` regenerates the typed-out netlists and decks and fails if they differ from the
 committed ones, runs the unit tests (`python3 -m unittest discover -s tests -t .`), builds the
-slice's GDS from `layout/slice.tcl` with Magic, then runs `signoff run` on each configuration in
-`signoff/`. It prints each bench's run time, the slice's matched-net capacitances and
-`signoff/pending`. `.ci/run` installs the distribution packages it needs and calls `make check`.
+GDS of the bit-cell tile, the column and the slice from `layout/` with Magic (`make layout`),
+then runs `signoff run` on each configuration in `signoff/`. It prints each bench's run time,
+the slice's matched-net capacitances, the tile's figures, each drawn block's largest
+diffusion-to-tap distance and `signoff/pending`. `.ci/run` installs the distribution packages it needs and calls `make check`.
 
 These targets run outside CI, and their results are recorded in the documents named.
 
@@ -238,17 +259,17 @@ OpenROAD with the OpenROAD flow scripts (`FLOW_HOME`, `/opt/orfs/flow` when unse
 `signoff`, the sign-off command that judges every bench against the specification's rows and
 runs the slice's DRC (KLayout and Magic) and LVS (Magic and netgen). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`. The Python packages (NumPy and Matplotlib) are installed by the
-Makefile into `build/venv`.
+is listed in `signoff/pending`. The Python packages (NumPy, Matplotlib and KLayout's module) are
+installed by the Makefile into `build/venv`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, hand-written SPICE. `column`, `slice` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
-| `layout/` | `slice.tcl`, the Magic script that draws the column slice. Its GDS is built, never committed. |
+| `layout/` | Magic scripts, one block a file: `bitcell.tcl` (device procedures, cell, tap row), `column.tcl`, `slice.tcl` and the checked tile `tile.tcl`. Their GDS is built, never committed. |
 | `benches/` | ngspice decks. `checkerboard`, `address`, `margins` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
-| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench and the input-timing benches. |
+| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the bit-cell tile's connectivity and capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench and the input-timing benches. |
 | `rtl/` | The March C- self-test controller, the behavioural macro model, the self-checking bench and the reset test. |
 | `flow/` | The OpenROAD flow settings, constraints and script for the self-test controller. |
 | `tests/` | Unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`. |

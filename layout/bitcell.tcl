@@ -182,15 +182,13 @@ proc bitcell {x0 y0 mirror args} {
             cstack $cell_bl $cell_height
         }
 
+        # access gate's contact, tied to the strap or left on a landing for a via1
+        cspot pc 1.41 0.96 0.085 0.085
+        crect li 1.245 0.875 1.575 1.045
+        cmcon 1.41 0.96
         if {$option(wordline)} {
-            cspot pc 1.41 0.96 0.085 0.085
-            crect li 1.245 0.875 1.575 1.045
-            cmcon 1.41 0.96
             crect m1 1.295 $cell_wl_y 1.525 1.075
         } else {
-            cspot pc 1.41 0.96 0.085 0.085
-            crect li 1.245 0.875 1.575 1.045
-            cmcon 1.41 0.96
             crect m1 1.25 0.81 1.57 1.12
         }
     }

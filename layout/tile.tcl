@@ -57,7 +57,12 @@ foreach {why boxes} [drc listall why] {
     puts "  $why: [llength $boxes]"
     foreach b [lrange $boxes 0 2] { puts "    [lmap v $b {expr {$v / 200.0}}]" }
 }
-puts "cell pitch: $cell_width um by $cell_height um, [format %.3f [expr {$cell_width * $cell_height}]] um2"
+
+# pitch from the drawn tile, whose edges are those of its tap rows and columns
+lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+set pitch [expr {($x2 - $x1) / $columns}]
+set height [expr {($y2 - $y1 - [llength [concat 0 $groups]] * $tap_height) / $row}]
+puts [format "cell pitch: %.3f um by %.3f um, %.3f um2" $pitch $height [expr {$pitch * $height}]]
 if {$errors != 0} {
     puts stderr "tile: Magic's DRC finds $errors errors"
     exit 1

@@ -179,6 +179,7 @@ def probes():
     nodes += [f"v(wl{r})" for r in range(bench.ROWS)]
     nodes += [f"v(sel{c})" for c in range(4)]
     nodes += [f"v(dl{b})" for b in range(bench.BITS)] + [f"v(dlb{b})" for b in range(bench.BITS)]
+    nodes += [f"v(xwrite{b}.db)" for b in range(bench.BITS)]
     nodes += [f"v(out{b})" for b in range(bench.BITS)]
     return nodes + bench.cell_nodes()
 
@@ -264,8 +265,11 @@ def checks(cycle, times):
                 found_checks.append(Quiet(f"v(sel{select})", False, start, shut))
     if hold and trial.group == "d":
         for b in range(bench.BITS):
-            # the write driver pulls DLB low for a 1 and DL low for a 0, and the other must stay high
-            found_checks.append(Quiet(f"v(dl{b})" if (found.data >> b) & 1 else f"v(dlb{b})", True, start, shut))
+            # The write driver pulls DLB low for a 1 through its D gate and DL low for a 0 through
+            # its DB gate, and the other gate must stay low. The other data line itself is no
+            # witness, because the word line rises before WDEN and the cell's read droops it.
+            wrong_gate = f"v(xwrite{b}.db)" if (found.data >> b) & 1 else f"v(dw{b})"
+            found_checks.append(Quiet(wrong_gate, False, start, shut))
     return found_checks
 
 

@@ -121,11 +121,14 @@ class CheckTest(unittest.TestCase):
         cycle = trial_cycle("hold", "a_col", True)
         self.assertEqual({"v(sel1)", "v(sel2)", "v(sel3)"} - quiet_nodes(checks(cycle, times(cycle))), set())
 
-    def test_hold_on_data_watches_the_line_that_stays_high(self):
-        cycle = trial_cycle("hold", "d", False)
-        quiet = quiet_nodes(checks(cycle, times(cycle)))
-        self.assertEqual({f"v(dl{b})" for b in range(4)} - quiet, set())
-        self.assertFalse({f"v(dlb{b})" for b in range(4)} & quiet)
+    def test_hold_on_data_watches_the_driver_gate_that_stays_off(self):
+        # a falling D after the hold writes a 1, so DB must stay low, and a rising D writes a 0
+        one = trial_cycle("hold", "d", False)
+        self.assertEqual({f"v(xwrite{b}.db)" for b in range(4)} - quiet_nodes(checks(one, times(one))), set())
+        zero = trial_cycle("hold", "d", True)
+        quiet = quiet_nodes(checks(zero, times(zero)))
+        self.assertEqual({f"v(dw{b})" for b in range(4)} - quiet, set())
+        self.assertFalse({f"v(xwrite{b}.db)" for b in range(4)} & quiet)
 
     def test_idle_cycle_keeps_every_word_line_low(self):
         cycle = trial_cycle("setup", "ce", False)

@@ -48,9 +48,13 @@ Across each half, from the cell edge to the centre:
      - 2.210
      -
 
-The access device's 0.64 um diffusion sits on the inner side of the pull-down's 1.0 um, so the
-pull-downs of neighbouring columns meet only corner to corner, each facing the other's narrower
-access diffusion.
+The access device's 0.64 um diffusion sits on the inner side of the pull-down's 1.0 um, so each
+pull-down faces the neighbouring column's narrower access diffusion. The outer 0.36 um of the
+pull-down's drain reaches 0.10 um past the row's centre, and the neighbour's turned drain as far
+the other way, so that the two diffusions stand side by side over 0.20 um of height, 0.27 um
+apart, and their n implants overlap 0.45 um in height. Stopped at the centre, the implants of two
+upright cells met corner to corner in a neck 0.25 um high, which the kit's KLayout deck reports
+as nsdm.2 (0.38 um minimum width). The strip adds 0.036 um2 of junction to Q and to QB alike.
 
 Height
 ------
@@ -100,7 +104,9 @@ Figures
 -------
 
 ``make layout`` draws a tile of four columns by six rows with three tap rows
-(``layout/tile.tcl``), runs Magic's full DRC on it and extracts it with capacitance only.
+(``layout/tile.tcl``), runs Magic's full DRC on it and extracts it with capacitance only. The
+columns sit side by side in three upright and three mirrored rows, so that the kit's KLayout
+deck, run on the tile through signoff's drc check, sees every way two cells meet.
 ``python3 -m reveille.tile build/layout/tile/tile.spice`` checks that each word line reaches both
 access gates of every column and each bit line every row, and measures the cell in row 1,
 column 1. ``python3 scripts/tap_distance.py`` gives each block's largest distance from a
@@ -115,11 +121,14 @@ diffusion to a tap.
    * - Magic DRC errors in the tile
      - 0
      - 0
+   * - KLayout DRC items in the tile, the kit's deck
+     - 0
+     - 0
    * - Q wiring
-     - 0.629 fF
+     - 0.632 fF
      -
    * - QB wiring
-     - 0.629 fF
+     - 0.632 fF
      -
    * - Q against QB
      - 0.01 %
@@ -134,5 +143,5 @@ diffusion to a tap.
      - 0.00 %
      - 10 %
    * - Largest diffusion-to-tap distance, column and slice
-     - 5.55 um
+     - 5.57 um
      - 6 um

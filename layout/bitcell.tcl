@@ -145,6 +145,12 @@ proc bitcell {x0 y0 mirror args} {
         crect ndiff 0.135 -0.145 1.135 0.6
         crect ndiff 0.495 0.6 1.135 1.345
 
+        # The drain's outer strip reaches 0.10 past the row's centre, and a neighbour's turned strip as
+        # far the other way, so that their n-implants overlap 0.45 in height. Stopped at the centre,
+        # they met corner to corner in a 0.25 neck (nsdm.2) in upright rows. Only the inner node's
+        # junction grows, by 0.036 um2 on Q and QB alike, and no gate moves.
+        crect ndiff 0.135 0.6 0.495 0.7
+
         # pull-up diffusion
         crect pdiff 1.655 -0.145 2.075 0.6
 

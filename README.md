@@ -161,7 +161,7 @@ script prints each finger's distance from the ends of its diffusion.
 | Column | 4.42 um by 34.61 um from the mux leg's lower edge to the precharge's upper edge |
 | Bit cell | 4.42 um by 1.20 um, 5.304 um2, column pitch 4.42 um, row pitch 1.20 um |
 | Tap row | 1.96 um, below row 0, between rows 7 and 8 and above row 15 |
-| Largest diffusion-to-tap distance | 5.55 um in the column and the slice, 3.17 um in the tile |
+| Largest diffusion-to-tap distance | 5.57 um in the column and the slice, 3.17 um in the tile |
 
 The twelve schematic columns keep the wire loads estimated before the column was drawn. Their
 word line carries 0.3 fF a column where the extracted slice has 1.33 fF, and their bit lines

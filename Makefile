@@ -12,7 +12,7 @@ all: check
 
 setup: $(VENV)/ready
 
-$(VENV)/ready:
+$(VENV)/ready: Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
 	touch $@
@@ -54,7 +54,7 @@ checkerboard: netlists
 
 # the run times are printed even when a sign-off fails, and then the target fails
 check: generated test layout
-	@status=0; \
+	@status=0; start=$$(date +%s); \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -62,6 +62,7 @@ check: generated test layout
 	python3 -m reveille.capacitance build/signoff/slice/netlists/slice.spice || status=1; \
 	python3 -m reveille.tile build/layout/tile/tile.spice || status=1; \
 	python3 scripts/tap_distance.py $(LAYOUT_GDS) || status=1; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	echo "open items in signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status

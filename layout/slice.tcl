@@ -135,6 +135,11 @@ foreach x [list $vddp_left $vddp_right] {
 }
 rect nwell [expr {$vddp_left - 0.385}] [Y -12.3] [expr {$vddp_right + 0.385}] [Y -10.8]
 
+# A well tap beside the data inverter, since the taps at the straps lie 6.0 um from its pmos.
+ntap [X 4.75] [Y -11.6]
+rect li [X 4.665] [Y -12.485] [X 4.835] [Y -11.6]
+mcon [X 4.75] [Y -12.4]
+
 # latch tail, two fingers on SAE
 mos n [X 3.19] [Y -14.6] 1.0 0.15 2 0.51
 rect poly [X 2.465] [Y -12.975] [X 4.935] [Y -12.825]

@@ -1,4 +1,6 @@
-"""Largest distance from any diffusion to the nearest tap in each drawn block's GDS."""
+"""Largest distance from any diffusion to the nearest tap of its own well in each drawn block's GDS.
+
+Diffusion inside the n-well is p+ and needs a well tap, the rest is n+ and needs a substrate tap."""
 
 import argparse
 import math
@@ -10,6 +12,7 @@ import numpy
 
 DIFF = (65, 20)
 TAP = (65, 44)
+NWELL = (64, 20)
 STEP = 0.05
 LIMIT = 6.0
 
@@ -49,8 +52,15 @@ def nearest(points, taps, chunk=4096):
     return found
 
 
+def layer_region(layout, top, layer):
+    index = layout.find_layer(*layer)
+    region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
 def farthest(path, step=STEP):
-    """(distance, x, y) of the diffusion point farthest from any tap in the GDS's top cell."""
+    """(distance, x, y) of the diffusion point farthest from a tap of its own well in the GDS's top cell."""
     if not pathlib.Path(path).is_file():
         raise LayoutError(f"{path}: no such file")
     layout = db.Layout()
@@ -62,18 +72,29 @@ def farthest(path, step=STEP):
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
     top = tops[0]
-    regions = {}
-    for name, (layer, datatype) in [("diffusion", DIFF), ("tap", TAP)]:
-        index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        region.merge()
-        if region.is_empty():
-            raise LayoutError(f"{path}: no {name} on {layer}/{datatype}")
-        regions[name] = region
-    points = grid(boxes(regions["diffusion"], layout.dbu), step)
-    distances = nearest(points, boxes(regions["tap"], layout.dbu))
-    worst = int(numpy.argmax(distances))
-    return float(distances[worst]), float(points[worst, 0]), float(points[worst, 1])
+    diffusion = layer_region(layout, top, DIFF)
+    taps = layer_region(layout, top, TAP)
+    well = layer_region(layout, top, NWELL)
+    if diffusion.is_empty():
+        raise LayoutError(f"{path}: no diffusion on {DIFF[0]}/{DIFF[1]}")
+    if taps.is_empty():
+        raise LayoutError(f"{path}: no tap on {TAP[0]}/{TAP[1]}")
+
+    worst = None
+    for kind, inside in [("substrate", False), ("well", True)]:
+        own_diffusion = diffusion & well if inside else diffusion - well
+        if own_diffusion.is_empty():
+            continue
+        own_taps = taps & well if inside else taps - well
+        if own_taps.is_empty():
+            raise LayoutError(f"{path}: diffusion {'inside' if inside else 'outside'} the n-well and no {kind} tap")
+        points = grid(boxes(own_diffusion, layout.dbu), step)
+        distances = nearest(points, boxes(own_taps, layout.dbu))
+        index = int(numpy.argmax(distances))
+        found = (float(distances[index]), float(points[index, 0]), float(points[index, 1]))
+        if worst is None or found[0] > worst[0]:
+            worst = found
+    return worst
 
 
 def main(argv=None):

@@ -50,6 +50,30 @@ class TapDistanceTest(unittest.TestCase):
         distance, _, _ = tap_distance.farthest(path)
         self.assertAlmostEqual(distance, 4.0, delta=0.05)
 
+    def test_well_diffusion_counts_only_well_taps(self):
+        path = self.root / "wells.gds"
+        write_gds(path, [(64, 20, 3, -1, 12, 2), (65, 44, 0, 0, 1, 1), (65, 20, 4, 0, 5, 1),
+                         (65, 44, 10, 0, 11, 1)])
+        # the substrate tap at x = 1 is nearer, but the well's own tap lies 6 um from x = 4
+        distance, x, _ = tap_distance.farthest(path)
+        self.assertAlmostEqual(distance, 6.0, delta=0.05)
+        self.assertAlmostEqual(x, 4.0, delta=0.05)
+
+    def test_substrate_diffusion_ignores_well_taps(self):
+        path = self.root / "substrate.gds"
+        write_gds(path, [(64, 20, -1, -1, 2, 2), (65, 44, 0, 0, 1, 1), (65, 20, 3, 0, 4, 1),
+                         (65, 44, 9, 0, 10, 1), (65, 20, -0.5, 1.2, 0.5, 1.5)])
+        # the tap at x = 0 sits in the well, so the substrate diffusion's tap is 6 um from x = 3
+        distance, x, _ = tap_distance.farthest(path)
+        self.assertAlmostEqual(distance, 6.0, delta=0.05)
+        self.assertAlmostEqual(x, 3.0, delta=0.05)
+
+    def test_well_without_well_tap_fails(self):
+        path = self.root / "no_well_tap.gds"
+        write_gds(path, [(64, 20, 3, -1, 6, 2), (65, 44, 0, 0, 1, 1), (65, 20, 4, 0, 5, 1)])
+        with self.assertRaises(tap_distance.LayoutError):
+            tap_distance.farthest(path)
+
     def test_limit_sets_status(self):
         path = self.root / "far.gds"
         write_gds(path, [(65, 44, 0, 0, 1, 1), (65, 20, 7, 0, 8, 1)])

@@ -83,13 +83,13 @@ proc pin {name layer x y} {
 # Cell pitch. Every figure below is in an unmirrored cell with its origin at the lower left corner.
 set cell_width 4.42
 set cell_height 1.2
-set tap_height 1.3
+set tap_height 1.96
 
 # metal2 columns and the word line's metal1 strap
 set cell_vss_left 0.3
-set cell_bl 0.815
+set cell_bl 0.82
 set cell_vdda 2.21
-set cell_blb 3.605
+set cell_blb 3.6
 set cell_vss_right 4.12
 set cell_wl_y 0.6
 set cell_wl_width 0.14
@@ -178,7 +178,7 @@ proc bitcell {x0 y0 mirror args} {
 
         if {$option(bitlines)} {
             cspot ndc $cell_bl $cell_height 0.085 0.085
-            crect li 0.73 1.035 0.9 1.365
+            crect li [expr {$cell_bl - 0.085}] 1.035 [expr {$cell_bl + 0.085}] 1.365
             cstack $cell_bl $cell_height
         }
 
@@ -210,45 +210,57 @@ proc bitcell {x0 y0 mirror args} {
     }
 }
 
-# Tap row of one column pitch between two cells whose lower edges face it: substrate taps under
-# the n diffusions on VSS, a well tap in the cells' n-well on VDDA, and both rails in metal1
-# across the pitch so that they continue into the next column.
-proc tap_row {x0 y0} {
+# Tap row of one column pitch between two cells whose edges face it: substrate taps under the n
+# diffusions on VSS, a well tap in the cells' n-well on VDDA, and both rails in metal1 across the
+# pitch so that they continue into the next column. With split 1, the row below the cells hands
+# VSS down on the middle metal2 track, whose upper half still carries VDDA to the cells.
+proc tap_row {x0 y0 {split 0}} {
     global cell_width tap_height cell_vss_left cell_bl cell_vdda cell_blb cell_vss_right
     cell_frame $x0 $y0 0
     set middle [expr {$tap_height / 2.0}]
+    set low [expr {$middle - 0.205}]
+    set high [expr {$middle + 0.205}]
+    set vss [expr {$middle - 0.4}]
+    set vdda [expr {$middle + 0.4}]
 
     # substrate taps, continuous across the column boundary
-    crect psd 0 0.445 1.26 0.855
-    crect psd 3.16 0.445 $cell_width 0.855
+    crect psd 0 $low 1.26 $high
+    crect psd 3.16 $low $cell_width $high
     foreach x [list $cell_vss_left $cell_bl $cell_blb $cell_vss_right] {
         cspot psc $x $middle 0.085 0.085
     }
-    crect li 0.135 0.565 0.98 0.735
-    crect li 3.44 0.565 4.285 0.735
+    crect li 0.135 [expr {$middle - 0.085}] 0.99 [expr {$middle + 0.085}]
+    crect li 3.43 [expr {$middle - 0.085}] 4.285 [expr {$middle + 0.085}]
     foreach x [list $cell_vss_left $cell_vss_right] {
-        crect li [expr {$x - 0.085}] 0.345 [expr {$x + 0.085}] 0.735
-        cspot mcon $x 0.43 0.085 0.085
-        cspot via1 $x 0.43 0.13 0.13
+        crect li [expr {$x - 0.085}] [expr {$vss - 0.085}] [expr {$x + 0.085}] $middle
+        cspot mcon $x $vss 0.085 0.085
+        cspot via1 $x $vss 0.13 0.13
         crect m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $tap_height
     }
 
     # well tap
     crect nwell 1.475 0 2.945 $tap_height
-    crect nsd 1.655 0.445 2.765 0.855
+    crect nsd 1.655 $low 2.765 $high
     foreach x {1.865 2.21 2.555} {
         cspot nsc $x $middle 0.085 0.085
     }
-    crect li 1.7 0.565 2.72 0.735
-    crect li 2.125 0.565 2.295 0.915
-    cspot mcon $cell_vdda 0.83 0.085 0.085
-    cspot via1 $cell_vdda 0.83 0.13 0.13
-    crect m2 [expr {$cell_vdda - 0.16}] 0 [expr {$cell_vdda + 0.16}] $tap_height
+    crect li 1.7 [expr {$middle - 0.085}] 2.72 [expr {$middle + 0.085}]
+    crect li 2.125 $middle 2.295 [expr {$vdda + 0.085}]
+    cspot mcon $cell_vdda $vdda 0.085 0.085
+    cspot via1 $cell_vdda $vdda 0.13 0.13
+    if {$split} {
+        crect m2 2.05 [expr {$vdda - 0.13}] 2.37 $tap_height
+        cspot via1 $cell_vdda $vss 0.13 0.13
+        crect m2 2.05 [expr {$vss - 0.13}] 2.37 [expr {$vss + 0.13}]
+        crect m2 2.14 0 2.28 $vss
+    } else {
+        crect m2 2.05 0 2.37 $tap_height
+    }
 
     # VSS and VDDA rails
-    crect m1 0 0.3 $cell_width 0.56
-    crect m1 0 0.7 $cell_width 0.96
-    foreach x [list $cell_vss_left $cell_bl $cell_vdda $cell_blb $cell_vss_right] {
+    crect m1 0 [expr {$vss - 0.13}] $cell_width [expr {$vss + 0.13}]
+    crect m1 0 [expr {$vdda - 0.13}] $cell_width [expr {$vdda + 0.13}]
+    foreach x [list $cell_bl $cell_blb] {
         crect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $tap_height
     }
 }

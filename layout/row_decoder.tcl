@@ -1,8 +1,4 @@
-drc off
 source layout/bitcell.tcl
-load row_decoder
-units internal
-snap internal
 
 # row pitch, tap-row height and word-line strap from the cell
 set pitch $cell_height
@@ -101,6 +97,9 @@ set pull 22.1
 set clamp_x 25.35
 set jog 25.85
 set right 26.2
+
+# WLEN and HOLD continue to the upper edge for the replica's word-line driver above
+set wlen_x 3.8
 set vss_x [list [contact_x $nand_n 1] [contact_x $pull 0] [contact_x $pull 2] [contact_x $pull 4] [contact_x $pull 6]]
 set vddp_x [list [contact_x $nand_p 0] [contact_x $nand_p 2] [contact_x $nand_p 4]]
 for {set i 1} {$i < 12} {incr i 2} {
@@ -109,18 +108,13 @@ for {set i 1} {$i < 12} {incr i 2} {
 set nwell_x1 [expr {$nand_p - 0.145 - 0.18}]
 set nwell_x2 [expr {[contact_x $stack 24] + 0.145 + 0.18}]
 
-proc decoder_row {r} {
-    global base sign pitch strap upper_x lower_x nand_n nand_p b_far hold_x stack sel_x pull \
-        clamp_x jog right gp low mid high
-    if {$r % 2 == 1} {
-        set base [row_base $r]
-        set sign 1
-    } else {
-        set base [expr {[row_base $r] + $pitch}]
-        set sign -1
-    }
-    set ux [lindex $upper_x [expr {$r / 4}]]
-    set lx [lindex $lower_x [expr {$r % 4}]]
+# One row's final nand and word-line driver in a band from band_base, upside down when band_sign
+# is -1. The nand's B gates take the line at ux and its A gates the line at lx; the word line leaves
+# the right edge at wl_y.
+proc driver_band {band_base band_sign ux lx wl_y name} {
+    global base sign nand_n nand_p b_far hold_x stack sel_x pull clamp_x jog right low mid high
+    set base $band_base
+    set sign $band_sign
 
     # final nand, nmos M B VSS B M A Y A M and pmos V A Y A V B Y B V
     strip n $nand_n 4
@@ -202,13 +196,22 @@ proc decoder_row {r} {
 
     # word line out at the cell's strap
     wire m1 [contact_x $stack 13] [at $high] $jog [at $high] 0.14
-    wire m1 $jog [at $high] $jog [strap_y $r] 0.14
-    wire m1 $jog [strap_y $r] $right [strap_y $r] 0.14
-    pin WL$r metal1 [expr {$right - 0.1}] [strap_y $r]
+    wire m1 $jog [at $high] $jog $wl_y 0.14
+    wire m1 $jog $wl_y $right $wl_y 0.14
+    pin $name metal1 [expr {$right - 0.1}] $wl_y
 }
 
-for {set r 0} {$r < 16} {incr r} {
-    decoder_row $r
+proc decoder_row {r} {
+    global pitch upper_x lower_x
+    if {$r % 2 == 1} {
+        set band_base [row_base $r]
+        set band_sign 1
+    } else {
+        set band_base [expr {[row_base $r] + $pitch}]
+        set band_sign -1
+    }
+    driver_band $band_base $band_sign [lindex $upper_x [expr {$r / 4}]] [lindex $lower_x [expr {$r % 4}]] \
+        [strap_y $r] WL$r
 }
 
 # tap rows, substrate taps outside the well and well taps inside, tied to the power columns
@@ -230,16 +233,6 @@ proc decoder_taps {y0} {
         }
     }
 }
-foreach y0 [list 0 [expr {$tap + 8 * $pitch}] [expr {2 * $tap + 16 * $pitch}]] {
-    decoder_taps $y0
-}
-rect nwell $nwell_x1 -0.2 $nwell_x2 [expr {$top + 0.2}]
-
-# power columns
-foreach x [concat $vss_x $vddp_x] {
-    rect m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $top
-}
-
 # Predecode. Row A holds the upper group, row B (mirrored, at the bottom edge) the lower group, and
 # the address bus runs between them. Gates sit on a grid of 0.8 um so that their input stubs, the
 # output risers and the lines from the bottom edge pass each other on metal2.
@@ -419,6 +412,30 @@ proc pd_bar {k1 k2 y} {
     wire m1 [gx $k1] [at $y] [gx $k2] [at $y] 0.29
 }
 
+# a block that sources this file for its procs sets decoder_library
+if {[info exists decoder_library]} {
+    return
+}
+
+drc off
+load row_decoder
+units internal
+snap internal
+
+for {set r 0} {$r < 16} {incr r} {
+    decoder_row $r
+}
+
+foreach y0 [list 0 [expr {$tap + 8 * $pitch}] [expr {2 * $tap + 16 * $pitch}]] {
+    decoder_taps $y0
+}
+rect nwell $nwell_x1 -0.2 $nwell_x2 $top
+
+# power columns
+foreach x [concat $vss_x $vddp_x] {
+    rect m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $top
+}
+
 # vertical plan below the rows: output tracks, row A, the bus, row B
 set route_top -0.35
 proc route_y {t} { global route_top; return [expr {$route_top - (10 - $t) * 0.46}] }
@@ -486,8 +503,12 @@ rect m2 [lindex $vddp_x 4] [expr {[route_y 10] - 0.16}] $vddp_riser [expr {[rout
 pin VSS metal2 $vss_riser [expr {$bottom + 0.2}]
 pin VDDP metal2 $vddp_riser [expr {$bottom + 0.2}]
 
+# WLEN from its bus track to the upper edge
+rect m2 [expr {$wlen_x - 0.07}] $track(WLEN) [expr {$wlen_x + 0.07}] $top
+via $wlen_x $track(WLEN)
+
 # HOLD up the clamp line, across to the pull-up line
-rect m2 [expr {$clamp_x - 0.07}] $bottom [expr {$clamp_x + 0.07}] [expr {$top - $tap}]
+rect m2 [expr {$clamp_x - 0.07}] $bottom [expr {$clamp_x + 0.07}] $top
 rect m2 [expr {$hold_x - 0.07}] [route_y 8] [expr {$hold_x + 0.07}] [expr {$top - $tap}]
 wire m1 $hold_x [route_y 8] $clamp_x [route_y 8] 0.14
 via $hold_x [route_y 8]

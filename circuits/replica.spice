@@ -11,33 +11,48 @@ XFANOUT1 GATED VSS FANOUT1 VDDP VSS nand2_x1
 XFANOUT2 GATED VSS FANOUT2 VDDP VSS nand2_x1
 XFANOUT3 GATED VSS FANOUT3 VDDP VSS nand2_x1
 
-* k = 4 active cells, storage node held at 0 on the RBL side
-XACTIVE0 VDDA ZERO0 RBL RWL VDDA VSS bitcell_half
-XACTIVE0B ZERO0 ONE0 RBLB RWL VDDA VSS bitcell_half
-XACTIVE1 VDDA ZERO1 RBL RWL VDDA VSS bitcell_half
-XACTIVE1B ZERO1 ONE1 RBLB RWL VDDA VSS bitcell_half
-XACTIVE2 VDDA ZERO2 RBL RWL VDDA VSS bitcell_half
-XACTIVE2B ZERO2 ONE2 RBLB RWL VDDA VSS bitcell_half
-XACTIVE3 VDDA ZERO3 RBL RWL VDDA VSS bitcell_half
-XACTIVE3B ZERO3 ONE3 RBLB RWL VDDA VSS bitcell_half
+* k = 4 active cells in rows 12 to 15, storage node held at 0 on the RBL side
+XACTIVE12 VDDA ZERO12 RBL RWL VDDA VSS bitcell_half
+XACTIVE12B ZERO12 ONE12 RBLB RWL VDDA VSS bitcell_half
+XACTIVE13 VDDA ZERO13 RBL RWL VDDA VSS bitcell_half
+XACTIVE13B ZERO13 ONE13 RBLB RWL VDDA VSS bitcell_half
+XACTIVE14 VDDA ZERO14 RBL RWL VDDA VSS bitcell_half
+XACTIVE14B ZERO14 ONE14 RBLB RWL VDDA VSS bitcell_half
+XACTIVE15 VDDA ZERO15 RBL RWL VDDA VSS bitcell_half
+XACTIVE15B ZERO15 ONE15 RBLB RWL VDDA VSS bitcell_half
 
-* 12 idle cells on RBL, word line off, storage node at 0 so they leak like the worst real column
-XIDLE4 VDDA IDLE4 RBL VSS VDDA VSS bitcell_half
-XIDLE5 VDDA IDLE5 RBL VSS VDDA VSS bitcell_half
-XIDLE6 VDDA IDLE6 RBL VSS VDDA VSS bitcell_half
-XIDLE7 VDDA IDLE7 RBL VSS VDDA VSS bitcell_half
-XIDLE8 VDDA IDLE8 RBL VSS VDDA VSS bitcell_half
-XIDLE9 VDDA IDLE9 RBL VSS VDDA VSS bitcell_half
-XIDLE10 VDDA IDLE10 RBL VSS VDDA VSS bitcell_half
-XIDLE11 VDDA IDLE11 RBL VSS VDDA VSS bitcell_half
-XIDLE12 VDDA IDLE12 RBL VSS VDDA VSS bitcell_half
-XIDLE13 VDDA IDLE13 RBL VSS VDDA VSS bitcell_half
-XIDLE14 VDDA IDLE14 RBL VSS VDDA VSS bitcell_half
-XIDLE15 VDDA IDLE15 RBL VSS VDDA VSS bitcell_half
+* 12 idle cells in rows 0 to 11, word line off, storage node at 0 so they leak like the worst real column
+XIDLE0 VDDA ZERO0 RBL VSS VDDA VSS bitcell_half
+XIDLE0B ZERO0 ONE0 RBLB VSS VDDA VSS bitcell_half
+XIDLE1 VDDA ZERO1 RBL VSS VDDA VSS bitcell_half
+XIDLE1B ZERO1 ONE1 RBLB VSS VDDA VSS bitcell_half
+XIDLE2 VDDA ZERO2 RBL VSS VDDA VSS bitcell_half
+XIDLE2B ZERO2 ONE2 RBLB VSS VDDA VSS bitcell_half
+XIDLE3 VDDA ZERO3 RBL VSS VDDA VSS bitcell_half
+XIDLE3B ZERO3 ONE3 RBLB VSS VDDA VSS bitcell_half
+XIDLE4 VDDA ZERO4 RBL VSS VDDA VSS bitcell_half
+XIDLE4B ZERO4 ONE4 RBLB VSS VDDA VSS bitcell_half
+XIDLE5 VDDA ZERO5 RBL VSS VDDA VSS bitcell_half
+XIDLE5B ZERO5 ONE5 RBLB VSS VDDA VSS bitcell_half
+XIDLE6 VDDA ZERO6 RBL VSS VDDA VSS bitcell_half
+XIDLE6B ZERO6 ONE6 RBLB VSS VDDA VSS bitcell_half
+XIDLE7 VDDA ZERO7 RBL VSS VDDA VSS bitcell_half
+XIDLE7B ZERO7 ONE7 RBLB VSS VDDA VSS bitcell_half
+XIDLE8 VDDA ZERO8 RBL VSS VDDA VSS bitcell_half
+XIDLE8B ZERO8 ONE8 RBLB VSS VDDA VSS bitcell_half
+XIDLE9 VDDA ZERO9 RBL VSS VDDA VSS bitcell_half
+XIDLE9B ZERO9 ONE9 RBLB VSS VDDA VSS bitcell_half
+XIDLE10 VDDA ZERO10 RBL VSS VDDA VSS bitcell_half
+XIDLE10B ZERO10 ONE10 RBLB VSS VDDA VSS bitcell_half
+XIDLE11 VDDA ZERO11 RBL VSS VDDA VSS bitcell_half
+XIDLE11B ZERO11 ONE11 RBLB VSS VDDA VSS bitcell_half
 
 * 12 load cells on RWL so it carries a full word line of access gates
-* Their bit lines float, because load cells on a precharged rail would draw a read current for
-* as long as the replica word line is high.
+* Their bit-line contacts are left out, because load cells on a precharged rail would draw a read
+* current for as long as the replica word line is high.
+XLOAD1 LOAD_BL1 LOAD_BLB1 RWL VDDA VSS bitcell
+XLOAD2 LOAD_BL2 LOAD_BLB2 RWL VDDA VSS bitcell
+XLOAD3 LOAD_BL3 LOAD_BLB3 RWL VDDA VSS bitcell
 XLOAD4 LOAD_BL4 LOAD_BLB4 RWL VDDA VSS bitcell
 XLOAD5 LOAD_BL5 LOAD_BLB5 RWL VDDA VSS bitcell
 XLOAD6 LOAD_BL6 LOAD_BLB6 RWL VDDA VSS bitcell
@@ -47,9 +62,6 @@ XLOAD9 LOAD_BL9 LOAD_BLB9 RWL VDDA VSS bitcell
 XLOAD10 LOAD_BL10 LOAD_BLB10 RWL VDDA VSS bitcell
 XLOAD11 LOAD_BL11 LOAD_BLB11 RWL VDDA VSS bitcell
 XLOAD12 LOAD_BL12 LOAD_BLB12 RWL VDDA VSS bitcell
-XLOAD13 LOAD_BL13 LOAD_BLB13 RWL VDDA VSS bitcell
-XLOAD14 LOAD_BL14 LOAD_BLB14 RWL VDDA VSS bitcell
-XLOAD15 LOAD_BL15 LOAD_BLB15 RWL VDDA VSS bitcell
 * estimated wire load
 CWIRE_RWL RWL VSS 4.8f
 

@@ -275,3 +275,13 @@ proc cell_rows {x0 y0 count first args} {
     }
     return [expr {$y0 + $count * $cell_height}]
 }
+
+# width, height and area of the cell being drawn, from its bounding box
+proc block_size {name} {
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    puts [format "%s: %.2f um by %.2f um, %.1f um2, from (%.3f, %.3f) to (%.3f, %.3f)" \
+        $name $width $height [expr {$width * $height}] $x1 $y1 $x2 $y2]
+}

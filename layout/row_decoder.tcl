@@ -198,7 +198,9 @@ proc driver_band {band_base band_sign ux lx wl_y name} {
     wire m1 [contact_x $stack 13] [at $high] $jog [at $high] 0.14
     wire m1 $jog [at $high] $jog $wl_y 0.14
     wire m1 $jog $wl_y $right $wl_y 0.14
-    pin $name metal1 [expr {$right - 0.1}] $wl_y
+    if {$name ne ""} {
+        pin $name metal1 [expr {$right - 0.1}] $wl_y
+    }
 }
 
 proc decoder_row {r} {
@@ -240,6 +242,7 @@ set grid 0.8
 proc gx {k} { global grid; return [expr {0.6 + $k * $grid}] }
 set gate_row_height 5.75
 set pc_y 2.475
+set pd_ntap 5.1
 
 proc pd_strip {kind k0 k1 w} {
     if {$kind eq "n"} {
@@ -251,6 +254,7 @@ proc pd_strip {kind k0 k1 w} {
 
 # contact at grid column k, its li to the rail, to the other device or only over itself
 proc pd_contact {kind k w reach} {
+    global pd_ntap
     set x [gx $k]
     if {$kind eq "n"} {
         set y0 0.7
@@ -266,7 +270,8 @@ proc pd_contact {kind k w reach} {
             if {$kind eq "n"} {
                 rect li [expr {$x - 0.085}] [at 0.12] [expr {$x + 0.085}] [at [expr {$y1 + 0.02}]]
             } else {
-                rect li [expr {$x - 0.085}] [at [expr {$y0 - 0.02}]] [expr {$x + 0.085}] [at 5.39]
+                rect li [expr {$x - 0.085}] [at [expr {$y0 - 0.02}]] [expr {$x + 0.085}] \
+                    [at [expr {$pd_ntap + 0.29}]]
             }
         }
         self {
@@ -308,11 +313,12 @@ proc pd_link {k1 k2} {
 
 # rails over their taps, the well over the pmos
 proc pd_rails {k0 k1} {
+    global pd_ntap
     set x0 [expr {[gx $k0] - 0.4}]
     set x1 [expr {[gx $k1] + 0.4}]
     rect psd $x0 [at 0] $x1 [at 0.41]
-    rect nsd $x0 [at 5.1] $x1 [at 5.51]
-    foreach y {0.205 5.305} {
+    rect nsd $x0 [at $pd_ntap] $x1 [at [expr {$pd_ntap + 0.41}]]
+    foreach y [list 0.205 [expr {$pd_ntap + 0.205}]] {
         rect li $x0 [at [expr {$y - 0.085}]] $x1 [at [expr {$y + 0.085}]]
         rect m1 $x0 [at [expr {$y - 0.145}]] $x1 [at [expr {$y + 0.145}]]
         for {set x [expr {$x0 + 0.3}]} {$x <= $x1 - 0.3} {set x [expr {$x + 0.8}]} {
@@ -320,7 +326,7 @@ proc pd_rails {k0 k1} {
             spot mcon $x [at $y] 0.085 0.085
         }
     }
-    rect nwell [expr {$x0 - 0.18}] [at 2.62] [expr {$x1 + 0.18}] [at 5.69]
+    rect nwell [expr {$x0 - 0.18}] [at 2.62] [expr {$x1 + 0.18}] [at [expr {$pd_ntap + 0.59}]]
 }
 
 # output column to metal2 at y, on the n or p side of the strip
@@ -494,7 +500,7 @@ rect m2 [expr {$vddp_riser - 0.07}] $bottom [expr {$vddp_riser + 0.07}] [route_y
 foreach y [list [expr {$row_b + $gate_row_height - 0.205}] [expr {$row_a + 0.205}] [route_y 9]] {
     via $vss_riser $y
 }
-foreach y [list [expr {$row_b + 0.205}] [expr {$row_a + 5.305}]] {
+foreach y [list [expr {$row_b + $gate_row_height - 5.305}] [expr {$row_a + 5.305}]] {
     via $vddp_riser $y
 }
 

@@ -25,13 +25,24 @@ netlists: setup
 generated: netlists
 	git diff --exit-code -- circuits benches
 
-# the slice's GDS is built from its script and never committed
-layout: build/layout/slice.gds
+# Every drawn block's GDS is built from its script and never committed. The replica sources the
+# decoder's script for its word-line driver and the column's for its precharge and mux leg.
+LAYOUT_BLOCKS = slice row_decoder replica
+LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/slice.gds: layout/slice.tcl
+layout: $(LAYOUT_GDS)
+
+# Magic goes on after an error in a script, so the GDS is removed first and must exist after
+build/layout/%.gds: layout/%.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so Magic has no sky130A technology" >&2; exit 1; }
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl </dev/null
+	rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null
+	@test -f $@ || { echo "make: layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+build/layout/row_decoder.gds build/layout/replica.gds: layout/bitcell.tcl
+build/layout/replica.gds: layout/row_decoder.tcl layout/column.tcl
 
 test: setup
 	python3 -m unittest discover -s tests -t .

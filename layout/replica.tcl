@@ -31,10 +31,22 @@ proc gate_via3 {x y} {
     via2 $x $y
 }
 
+load replica
+units internal
+snap internal
+
+# replica column: rows 0 to 11 idle, rows 12 to 15 active, every cell holding 0 on RBL
+tap_row 0 0 1
+set y [cell_rows 0 $tap_height 8 0 wordline 0 hold 0]
+tap_row 0 $y
+set y [cell_rows 0 [expr {$y + $tap_height}] 8 1 wordline 0 hold 0]
+tap_row 0 $y
+set y [expr {$y + $tap_height}]
+set column_top [precharge 0 $y]
+
 # The replica's own word line runs in the load row above the column's precharge, and its driver
 # takes that row's slot in the decoder's width. The slot is drawn in the decoder's coordinates and
 # placed over the decoder, whose WLEN, HOLD, VDDP and VSS lines it continues by abutment.
-set column_top 30.31
 set load_tap $column_top
 set load_row [expr {$load_tap + $tap_height}]
 set slot_top [expr {$load_row + $cell_height}]
@@ -85,7 +97,7 @@ set gated [at 1.0]
 pd_rails 0.5 19
 rect nwell [expr {[gx 0.5] - 0.58}] $slot_bottom [expr {[gx 19] + 0.58}] [at 3.8]
 
-# XGATE1 with WLEN on A and B, C on VDDP; XGATE2 drives GATED
+# XGATE1 with WLEN on A and VDDP on B and C, then XGATE2 onto GATED
 pd_nand3 2 "" $vddp_rail $vddp_rail
 mcon $wlen_x [at $pc_y]
 via $wlen_x [at $pc_y]
@@ -145,14 +157,6 @@ snap internal
 box values [u $slot_x] 0 [u $slot_x] 0
 getcell replica_driver child 0 0
 
-# replica column: rows 0 to 11 idle, rows 12 to 15 active, every cell holding 0 on RBL
-tap_row 0 0 1
-set y [cell_rows 0 $tap_height 8 0 wordline 0 hold 0]
-tap_row 0 $y
-set y [cell_rows 0 [expr {$y + $tap_height}] 8 1 wordline 0 hold 0]
-tap_row 0 $y
-set y [expr {$y + $tap_height}]
-precharge 0 $y
 
 # access-gate landings of each row, left and right
 proc landing {r side} {
@@ -206,7 +210,7 @@ rect m2 [expr {$cell_vss_right - 0.07}] $y [expr {$cell_vss_right + 0.07}] $load
 rect m2 [expr {$cell_vdda - 0.07}] $y [expr {$cell_vdda + 0.07}] $load_tap
 
 # VDDP from the precharge's rail across to the slot and down the column on metal3
-set vddp_y 28.655
+set vddp_y [expr {$column_top - $well_gap - 0.385}]
 stack3 $cell_vss_left $vddp_y
 set x [expr {$slot_x + [lindex $vddp_x 0]}]
 via2 $x $vddp_y
@@ -250,8 +254,160 @@ via $cell_bl -6.3
 wire m1 $cell_bl -6.3 $trip_gate -6.3 0.14
 mcon 2.6 -5.35
 via 2.6 -5.35
-set bottom_edge -8.6
-rect m2 2.53 $bottom_edge 2.67 -5.35
+
+# Dummy data line below. RDL and RDLB run down the column's edges on metal2, VSS down its middle
+# and VDDP on metal3 beside it.
+set rdl $column_dl
+set rdlb $column_dlb
+set vddp_x3 3.2
+set low_end -27.6
+rect m2 2.53 $low_end 2.67 -5.35
+rect m2 [expr {$rdl - 0.07}] $low_end [expr {$rdl + 0.07}] -4.3
+rect m2 [expr {$rdlb - 0.07}] $low_end [expr {$rdlb + 0.07}] -4.3
+rect m2 [expr {$column_vss - 0.07}] $low_end [expr {$column_vss + 0.07}] -8.095
+rect m3 [expr {$cell_vss_left - 0.165}] -7.665 [expr {$cell_vss_left + 0.165}] -4.08
+rect m3 [expr {$cell_vss_left - 0.165}] -7.665 [expr {$vddp_x3 + 0.165}] -7.335
+rect m3 [expr {$vddp_x3 - 0.165}] $low_end [expr {$vddp_x3 + 0.165}] -7.335
+
+# data line to a contact column of a strip, on metal1 at y
+proc to_line {line x y} {
+    mcon $x $y
+    via $line $y
+    wire m1 $line $y $x $y 0.14
+}
+
+# strip of gates on one net, joined by a poly bridge under it that reaches a contact at xc
+proc bridged {x0 yb w n pitch xc} {
+    set g0 [expr {$x0 + 0.5 * $pitch}]
+    set g1 [expr {$x0 + ($n - 0.5) * $pitch}]
+    for {set i 0} {$i < $n} {incr i} {
+        set g [expr {$x0 + ($i + 0.5) * $pitch}]
+        rect poly [expr {$g - 0.075}] [expr {$yb - 0.225}] [expr {$g + 0.075}] $yb
+    }
+    rect poly [expr {min($g0, $xc) - 0.075}] [expr {$yb - 0.225}] [expr {max($g1, $xc) + 0.075}] [expr {$yb - 0.075}]
+    polycontact $xc [expr {$yb - 0.15}]
+}
+
+# substrate tap stripe on VSS
+proc vss_tap {y} {
+    global column_vss
+    rect psd 0.45 [expr {$y - 0.205}] 3.97 [expr {$y + 0.205}]
+    rect li 0.5 [expr {$y - 0.085}] 3.945 [expr {$y + 0.085}]
+    foreach x {0.9 1.7 2.5 3.3} {
+        spot psc $x $y 0.085 0.085
+    }
+    mcon $column_vss $y
+    via $column_vss $y
+}
+
+# VDDP from the metal3 line to metal1 at y
+proc vddp_drop {y} {
+    global vddp_x3
+    via $vddp_x3 $y
+    via2 $vddp_x3 $y 1
+}
+
+# three off mux legs' pfets, gates on VDDP: RDL VDDP RDL VDDP RDLB VDDP RDLB
+set ntap_y -8.895
+rect nsd 0.6 [expr {$ntap_y - 0.205}] 3.82 [expr {$ntap_y + 0.205}]
+rect li 0.65 [expr {$ntap_y - 0.085}] 3.945 [expr {$ntap_y + 0.085}]
+foreach x {0.9 1.7 2.5 3.3} {
+    spot nsc $x $ntap_y 0.085 0.085
+}
+mcon $vddp_x3 $ntap_y
+vddp_drop $ntap_y
+rect nwell 0.29 -10.58 4.1 -8.51
+mos p 0.62 -10.4 1.0 0.15 6 0.46
+bridged 0.62 -10.4 1.0 6 0.46 3.86
+rect li 3.775 -10.55 3.945 $ntap_y
+
+# three off mux legs' nfets, gates on VSS, sources on VDDP like the pfets'
+mos n 0.62 -12.48 1.5 0.15 6 0.46
+bridged 0.62 -12.48 1.5 6 0.46 3.86
+foreach x {1.08 2.0 2.92} {
+    rect li [expr {$x - 0.085}] -12.5 [expr {$x + 0.085}] $ntap_y
+}
+foreach y {-9.9 -11.73} {
+    to_line $rdl 0.62 $y
+    to_line $rdl 1.54 $y
+    to_line $rdlb 2.46 $y
+    to_line $rdlb 3.38 $y
+}
+set tap_a -13.315
+vss_tap $tap_a
+rect li 3.775 $tap_a 3.945 -12.63
+
+# dummy write driver stacks RDL E NA DB VSS D NB E RDLB, WDEN and D on VSS, DB on VDDP
+rect ndiff 0.935 -16.15 3.065 -14.15
+foreach i {0 1 2 3} {
+    set g [expr {1.08 + ($i + 0.5) * 0.46}]
+    rect poly [expr {$g - 0.075}] -16.28 [expr {$g + 0.075}] -14.02
+}
+foreach x {1.08 2.0 2.92} {
+    set cut_top [expr {$x == 2.0 ? -14.29 : -14.21}]
+    rect ndc [expr {$x - 0.085}] -16.09 [expr {$x + 0.085}] $cut_top
+    rect li [expr {$x - 0.085}] -16.17 [expr {$x + 0.085}] [expr {$cut_top + 0.08}]
+}
+bridged 1.08 -16.15 2.0 1 0.46 0.62
+bridged 2.0 -16.15 2.0 2 0.46 3.38
+rect poly 1.695 -14.02 1.845 -13.685
+polycontact 1.77 -13.85
+mcon 1.77 -13.85
+wire m1 1.77 -13.85 $vddp_x3 -13.85 0.14
+vddp_drop -13.85
+to_line $rdl 1.08 -15.15
+to_line $rdlb 2.92 -15.15
+set tap_b -16.985
+vss_tap $tap_b
+foreach x {0.62 3.38} {
+    rect li [expr {$x - 0.085}] $tap_b [expr {$x + 0.085}] -16.3
+}
+rect li 1.915 $tap_b 2.085 -16.13
+
+# dummy latch input pair XA RDL TAIL RDLB XB, gates contacted above
+mos n 1.5 -20.82 3.0 0.4 2 0.71
+foreach {x line} [list 1.855 $rdl 2.565 $rdlb] {
+    rect poly [expr {$x - 0.2}] -17.82 [expr {$x + 0.2}] -17.355
+    spot li $x -17.52 0.085 0.165
+    spot pc $x -17.52 0.085 0.085
+    mcon $x -17.52
+    via $line -17.52
+    wire m1 $line -17.52 $x -17.52 0.14
+}
+
+# tail on VSS below the pair
+mos n 2.21 -23.3 2.0 0.15 1 0.46
+rect poly 2.365 -23.65 2.515 -23.3
+polycontact 2.44 -23.65
+rect li 2.125 -23.32 2.295 -20.8
+set tap_c -24.25
+vss_tap $tap_c
+rect li 2.355 $tap_c 2.755 -23.485
+rect li 2.585 $tap_c 2.755 -23.3
+
+# XA and XB held at VDDP by the latch's precharge pfets, gates on VSS
+set ntap_z -26.7
+mos p 1.5 -25.81 0.5 0.15 2 0.71
+rect poly 1.78 -24.925 2.64 -24.595
+foreach x {1.855 2.565} {
+    rect poly [expr {$x - 0.075}] -25.31 [expr {$x + 0.075}] -24.925
+}
+spot pc 2.21 -24.78 0.085 0.085
+rect li 2.125 -24.945 2.295 $tap_c
+rect nwell 0.9 -27.085 3.62 -25.13
+rect nsd 1.1 [expr {$ntap_z - 0.205}] 3.42 [expr {$ntap_z + 0.205}]
+rect li 1.15 [expr {$ntap_z - 0.085}] 3.37 [expr {$ntap_z + 0.085}]
+foreach x {1.4 2.0 2.6 3.2} {
+    spot nsc $x $ntap_z 0.085 0.085
+}
+mcon $vddp_x3 $ntap_z
+vddp_drop $ntap_z
+rect li 2.125 $ntap_z 2.295 -25.79
+foreach x {1.5 2.92} {
+    mcon $x -19.32
+    mcon $x -25.56
+    wire m1 $x -19.32 $x -25.56 0.23
+}
 
 # port labels, on metal of this cell
 proc port {name layer x1 y1 x2 y2} {
@@ -260,7 +416,7 @@ proc port {name layer x1 y1 x2 y2} {
 }
 port WLEN m2 [expr {$slot_x + $wlen_x - 0.07}] $slot_bottom [expr {$slot_x + $wlen_x + 0.07}] [expr {$slot_bottom + 0.3}]
 port HOLD m2 [expr {$slot_x + $clamp_x - 0.07}] $slot_bottom [expr {$slot_x + $clamp_x + 0.07}] [expr {$slot_bottom + 0.3}]
-port RBL_TRIP m2 2.53 $bottom_edge 2.67 [expr {$bottom_edge + 0.3}]
+port RBL_TRIP m2 2.53 $low_end 2.67 [expr {$low_end + 0.3}]
 port PRE_B m1 0 [expr {$precharge_pre_b - 0.07}] 0.3 [expr {$precharge_pre_b + 0.07}]
 port VSS m1 0 0.45 0.3 0.71
 port VDDA m1 0 1.25 0.3 1.51

@@ -77,15 +77,16 @@ XMUXOFF1 VDDP VDDP RDL RDLB VSS VDDP VDDP VSS mux_leg
 XMUXOFF2 VDDP VDDP RDL RDLB VSS VDDP VDDP VSS mux_leg
 XMUXOFF3 VDDP VDDP RDL RDLB VSS VDDP VDDP VSS mux_leg
 
-* Dummy write driver, its pull-down stacks with WDEN and D at VSS. DB sits at VDDP, where the data
-* inverter would hold it, and the inverter itself touches neither data line.
+* Dummy write driver, sized as a bit group's: its pull-down stacks with WDEN and D at VSS. DB sits at
+* VDDP, where the data inverter would hold it, and the inverter itself touches neither data line.
 XNENA RDL VSS NA VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
 XNDA NA VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
 XNENB RDLB VSS NB VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
 XNDB NB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
 
-* Dummy sense latch, its input pair on the data lines with the tail off and both drains held at
-* VDDP. The cross-coupled pair and the SR latch behind the drains never switch with SAE at VSS.
+* Dummy sense latch, sized as a bit group's: its input pair on the data lines with the tail off and
+* both drains held at VDDP. The cross-coupled pair and the SR latch behind the drains never switch
+* with SAE at VSS, so they are left out.
 XTAIL TAIL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINA XA RDL TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XINB XB RDLB TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58

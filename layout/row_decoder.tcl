@@ -197,7 +197,7 @@ proc driver_band {band_base band_sign ux lx wl_y name} {
     # word line out at the cell's strap
     wire m1 [contact_x $stack 13] [at $high] $jog [at $high] 0.14
     wire m1 $jog [at $high] $jog $wl_y 0.14
-    wire m1 $jog $wl_y $right $wl_y 0.14
+    rect m1 [expr {$jog - 0.07}] [expr {$wl_y - 0.07}] $right [expr {$wl_y + 0.07}]
     if {$name ne ""} {
         pin $name metal1 [expr {$right - 0.1}] $wl_y
     }

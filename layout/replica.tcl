@@ -262,12 +262,12 @@ set rdlb $column_dlb
 set vddp_x3 3.2
 set low_end -27.6
 rect m2 2.53 $low_end 2.67 -5.35
-rect m2 [expr {$rdl - 0.07}] $low_end [expr {$rdl + 0.07}] -4.3
-rect m2 [expr {$rdlb - 0.07}] $low_end [expr {$rdlb + 0.07}] -4.3
-rect m2 [expr {$column_vss - 0.07}] $low_end [expr {$column_vss + 0.07}] -8.095
+rect m2 [expr {$rdl - 0.07}] -17.68 [expr {$rdl + 0.07}] -4.3
+rect m2 [expr {$rdlb - 0.07}] -17.68 [expr {$rdlb + 0.07}] -4.3
+rect m2 [expr {$column_vss - 0.07}] -24.41 [expr {$column_vss + 0.07}] -8.095
 rect m3 [expr {$cell_vss_left - 0.165}] -7.665 [expr {$cell_vss_left + 0.165}] -4.08
 rect m3 [expr {$cell_vss_left - 0.165}] -7.665 [expr {$vddp_x3 + 0.165}] -7.335
-rect m3 [expr {$vddp_x3 - 0.165}] $low_end [expr {$vddp_x3 + 0.165}] -7.335
+rect m3 [expr {$vddp_x3 - 0.165}] -26.89 [expr {$vddp_x3 + 0.165}] -7.335
 
 # data line to a contact column of a strip, on metal1 at y
 proc to_line {line x y} {

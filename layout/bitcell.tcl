@@ -145,6 +145,12 @@ proc bitcell {x0 y0 mirror args} {
         crect ndiff 0.135 -0.145 1.135 0.6
         crect ndiff 0.495 0.6 1.135 1.345
 
+        # The drain's outer strip reaches 0.10 past the row's centre, and a neighbour's turned strip as
+        # far the other way, so that their n-implants overlap 0.45 in height. Stopped at the centre,
+        # they met corner to corner in a 0.25 neck (nsdm.2) in upright rows. Only the inner node's
+        # junction grows, by 0.036 um2 on Q and QB alike, and no gate moves.
+        crect ndiff 0.135 0.6 0.495 0.7
+
         # pull-up diffusion
         crect pdiff 1.655 -0.145 2.075 0.6
 
@@ -182,15 +188,13 @@ proc bitcell {x0 y0 mirror args} {
             cstack $cell_bl $cell_height
         }
 
+        # access gate's contact, tied to the strap or left on a landing for a via1
+        cspot pc 1.41 0.96 0.085 0.085
+        crect li 1.245 0.875 1.575 1.045
+        cmcon 1.41 0.96
         if {$option(wordline)} {
-            cspot pc 1.41 0.96 0.085 0.085
-            crect li 1.245 0.875 1.575 1.045
-            cmcon 1.41 0.96
             crect m1 1.295 $cell_wl_y 1.525 1.075
         } else {
-            cspot pc 1.41 0.96 0.085 0.085
-            crect li 1.245 0.875 1.575 1.045
-            cmcon 1.41 0.96
             crect m1 1.25 0.81 1.57 1.12
         }
     }

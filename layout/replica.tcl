@@ -197,7 +197,7 @@ rect m1 0 [expr {$rwl_y - 0.07}] $cell_width [expr {$rwl_y + 0.07}]
 # Nothing lies above the load row, so its well is carried past the contacts on its upper edge.
 for {set i 1} {$i <= 12} {incr i} {
     set x [expr {$i * $cell_width}]
-    bitcell $x $load_row 1 bitlines 0
+    bitcell $x $load_row 0 bitlines 0
     rect nwell [expr {$x + 1.475}] $slot_top [expr {$x + 2.945}] [expr {$slot_top + 0.4}]
 }
 for {set i 0} {$i <= 12} {incr i} {

@@ -26,8 +26,9 @@ generated: netlists
 	git diff --exit-code -- circuits benches
 
 # Every drawn block's GDS is built from its script and never committed. The tile script also
-# runs Magic's DRC on a few rows and columns of cells and extracts them.
-LAYOUT_BLOCKS = tile column slice
+# runs Magic's DRC on a few rows and columns of cells and extracts them. The replica sources the
+# decoder's script for its word-line driver and the column's for its precharge and mux leg.
+LAYOUT_BLOCKS = tile column slice row_decoder replica
 LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -42,6 +43,7 @@ build/layout/%.gds: layout/%.tcl layout/bitcell.tcl
 	@test -f $@ || { echo "make: layout/$*.tcl wrote no $@" >&2; exit 1; }
 
 build/layout/column.gds build/layout/slice.gds: layout/column.tcl
+build/layout/replica.gds: layout/row_decoder.tcl layout/column.tcl
 
 test: setup
 	python3 -m unittest discover -s tests -t .

@@ -28,7 +28,7 @@ generated: netlists
 # Every drawn block's GDS is built from its script and never committed. The tile script also
 # runs Magic's DRC on a few rows and columns of cells and extracts them. The replica sources the
 # decoder's script for its word-line driver and the column's for its precharge and mux leg.
-LAYOUT_BLOCKS = tile column slice row_decoder replica
+LAYOUT_BLOCKS = tile column slice row_decoder replica array
 LAYOUT_GDS = $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -44,6 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/bitcell.tcl
 
 build/layout/column.gds build/layout/slice.gds: layout/column.tcl
 build/layout/replica.gds: layout/row_decoder.tcl layout/column.tcl
+build/layout/array.gds: build/layout/row_decoder.gds build/layout/replica.gds build/layout/slice.gds \
+    build/layout/column.gds layout/column.tcl
 
 test: setup
 	python3 -m unittest discover -s tests -t .

@@ -13,6 +13,22 @@ XCOL0 bl0 blb0 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b sel sel_b dl dlb vdda v
 XWRITE dl dlb d wden vddp 0 write_driver
 XSENSE dl dlb sae out out_b vddp 0 sense_latch
 
+* Wiring of each column's bit lines and of the group's data lines, as the drawn slice extracts
+* them (7.1 fF a bit line, 8.4 fF a data line across the group's four pitches), since the column's
+* schematic carries none.
+CWIRE_BL0 bl0 0 7.1f
+CWIRE_BLB0 blb0 0 7.1f
+CWIRE_BL1 bl1 0 7.1f
+CWIRE_BLB1 blb1 0 7.1f
+CWIRE_BL2 bl2 0 7.1f
+CWIRE_BLB2 blb2 0 7.1f
+CWIRE_BL3 bl3 0 7.1f
+CWIRE_BLB3 blb3 0 7.1f
+CWIRE_DL dl 0 8.4f
+CWIRE_DLB dlb 0 8.4f
+CWIRE_RBL rbl 0 7.1f
+CWIRE_RBLB rblb 0 7.1f
+
 * unselected columns of the group
 XCOL1 bl1 blb1 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b 0 vddp dl dlb vdda vddp 0 column
 XCOL2 bl2 blb2 wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b 0 vddp dl dlb vdda vddp 0 column

@@ -62,14 +62,9 @@ XLOAD9 LOAD_BL9 LOAD_BLB9 RWL VDDA VSS bitcell
 XLOAD10 LOAD_BL10 LOAD_BLB10 RWL VDDA VSS bitcell
 XLOAD11 LOAD_BL11 LOAD_BLB11 RWL VDDA VSS bitcell
 XLOAD12 LOAD_BL12 LOAD_BLB12 RWL VDDA VSS bitcell
-* estimated wire load
-CWIRE_RWL RWL VSS 4.8f
 
 * replica bit-line precharge
 XPRECHARGE RBL RBLB PRE_B VDDP precharge
-* estimated wire loads, equal to a column's bit lines
-CWIRE_RBL RBL VSS 5.1f
-CWIRE_RBLB RBLB VSS 5.1f
 
 * dummy mux leg and data line give RBL the selected bit line's load
 XMUXON RBL RBLB RDL RDLB VDDP VSS VDDP VSS mux_leg
@@ -92,9 +87,6 @@ XINA XA RDL TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58
 XINB XB RDLB TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPRXA XA VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPRXB XB VSS VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* estimated wire loads, equal to a bit group's data lines
-CWIRE_RDL RDL VSS 4f
-CWIRE_RDLB RDLB VSS 4f
 
 * trip detector
 XTRIP RBL RBL_TRIP VDDP VSS inverter_x1

@@ -3,10 +3,9 @@
 MACRO = "xdut"
 ARRAY = "xarray"
 
-# The array is simulated from its schematic, where its blocks stay hierarchical, while the four
-# slices come from their flat extracted layout, in which the schematic's xcell3/q is the net xcell3_q.
-ARRAY_EXTRACTED = False
-SLICES_EXTRACTED = True
+# The array is simulated from its flat extracted layout, in which the schematic's xslice0/xcell3/q
+# is the net xslice0_xcell3_q.
+ARRAY_EXTRACTED = True
 
 
 def _inner(*path):
@@ -36,10 +35,7 @@ def replica(net):
 def cell_node(column, row, side="q"):
     """The storage node of a cell, column 4b + s holding bit b at column address s."""
     if column % 4 == 0:
-        slice_name = f"xslice{column // 4}"
-        if SLICES_EXTRACTED and not ARRAY_EXTRACTED:
-            return f"v({MACRO}.{ARRAY}.{slice_name}.xcell{row}_{side})"
-        return _inner(slice_name, f"xcell{row}", side)
+        return _inner(f"xslice{column // 4}", f"xcell{row}", side)
     return _inner(f"xcolumn{column}", f"xcell{row}", side)
 
 

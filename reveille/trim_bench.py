@@ -65,9 +65,9 @@ def deck(header, netlist, vdd):
                           extra=["* checkerboard preset"] + presets)
 
     # the hierarchy is included by absolute path, since the deck runs in the run folder, and the
-    # slice comes extracted in the netlist, so its schematic is left out
+    # array comes extracted in the netlist, so its schematic is left out
     title, rest = lines[0], [line for line in lines[1:]
-                             if line not in (benches.GENERATED, ".include ../circuits/slice.spice")]
+                             if line not in (benches.GENERATED, ".include ../circuits/array.spice")]
     rest = [f".include {ROOT / 'circuits' / line.split('/')[-1]}" if line.startswith(".include ../circuits/")
             else line for line in rest]
 

@@ -330,7 +330,7 @@ def array_bench():
     lines += ["", "* next stage on each sense-latch output, the output gate of control"]
     lines += [f"XLOAD_out{i} out{i} bench load_out{i} bench 0 nand2_x1" for i in range(4)]
     probes = ["v(wlen)", "v(sae)", "v(rbl_trip)"] + [f"v(out{i})" for i in range(4)]
-    stop = schedule.array_start(len(patterns.ARRAY_CYCLES))
+    stop = schedule.array_start(len(patterns.ARRAY_CYCLES)) + schedule.ARRAY_FIRST_START
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),
               f"tran 20p {ns(stop)} 0 50p", "wrdata array_rw.txt " + " ".join(probes), RUN_TIME,
               ".endc", ".end"]

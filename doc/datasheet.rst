@@ -216,16 +216,42 @@ comes 104 to 144 ps later, depending on the corner. The steps between neighbouri
 the procedure below, which ``reveille/trim.py`` carries out on the tester's reads.
 
 1. Hold VDD and VDDA at 1.62 V and the die at 85 C, the condition of least split.
-2. Write the checkerboard, then read all 64 words at code 0, at code 1 and so on up to code 7,
-   and record every read as a row ``code,expected,read`` of a file.
+2. Write the checkerboard, then read all 64 words in address order at code 0, at code 1 and so on
+   up to code 7, and record every read as a row ``code,expected,read`` of a UTF-8 text file, the
+   words in hexadecimal or decimal. Lines that begin with ``#`` are comments.
 3. Run ``python3 -m reveille.trim FILE``. It takes the smallest code at which every read is
-   right and adds one guard code. It rejects the die, with a reason and a non-zero exit, when no
-   code reads, when only code 7 reads, or when the guard code does not read as well.
+   right and adds one guard code.
 4. Program the code it prints as ``code = N``.
+
+A longer code gives the bit lines more time, so a die on which a longer code fails where a
+shorter one reads carries a defect. The procedure therefore rejects the die when no code reads,
+when only code 7 reads, or when any code from the guard code up to code 7 fails. A pass map of
+``FPPPPPPP`` ships code 2, and ``PPFFFFFF`` or ``FPPFPPPP`` is rejected.
+
+The log must hold the checkerboard's 64 reads at every code. A log with fewer or more reads at a
+code, with an expected word that is not the checkerboard's word at that address, with a line that
+is not a code and two words, or with bytes that are not UTF-8 text is not judged. The procedure
+then prints one line naming the file and the first fault found, and exits with its own status,
+so that the tester can tell a log to be taken again from a die to be scrapped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - The die ships. The pass map and ``code = N`` are printed.
+   * - 1
+     - The die is rejected. The pass map is printed, and the reason on standard error.
+   * - 2
+     - The log cannot be judged (missing, unreadable, not UTF-8, malformed, or without the full
+       checkerboard at every code), or the command line is wrong. One line on standard error
+       says why, and the die is neither shipped nor rejected.
 
 .. code-block:: text
 
-    $ python3 -m reveille.trim tests/cases/trim_reads_guarded.csv
+    $ python3 -m reveille.trim tests/cases/trim_log_guarded.csv
     pass map FPPPPPPP (codes 0 to 7)
     code = 2
 

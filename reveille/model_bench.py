@@ -22,9 +22,12 @@ ROWS = 16
 REPLICA_CELLS = 4
 # mismatch samples of the cell and of the latch, each its own instance so that each draws its own devices
 SAMPLES = 40
-# the latch's input difference steps through this range, one decision a step
-OFFSET_RANGE = 0.24
-OFFSET_STEP = 0.008
+# The latch leans towards its last decision, so the input difference runs as two staircases
+# taken in turn, one rising from -OFFSET_RANGE and one falling from OFFSET_RANGE. Each level of
+# one is then decided after a level of the other, and the two crossings straddle the offset by
+# the hysteresis.
+OFFSET_RANGE = 0.20
+OFFSET_STEP = 0.010
 DECISION_PERIOD = 2e-9
 # The read path reads row 5 and row 6 of the slice's column by turns, so that Q toggles.
 READ_ROWS = [5, 6]
@@ -36,6 +39,13 @@ READ_START = 3e-9
 CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
 # the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
 WORD_LINE_LEVELS = 12
+# The cell-current spread is taken over the bias range of a read, the bit line from VDD down to a
+# tenth of it and the word line from 5/8 of VDD up. Below that the cell is near its threshold, where
+# the spread of a current of a few microamperes passes 50 %, and the model takes the lowest level's.
+SPREAD_BIT_LINE = (0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
+SPREAD_WORD_LINE = (0.625, 0.75, 0.875, 1.0)
+# the replica path's samples run every code in turn, one ramp of RBL a code
+TIMING_PERIOD = 4e-9
 FIGURE = re.compile(r"^model_figure\s+(\S+)\s+=\s+(\S+)\s*$")
 
 
@@ -107,29 +117,37 @@ def column_instance(name, bit_line, bit_line_b, word_lines, pre_b, data_line, da
 
 
 def word_line_deck(header, netlist):
-    """The decoder's word line into the cells of sixteen columns."""
+    """The decoder's word line into the cells of sixteen columns, and the replica's word line beside it."""
     word_lines = " ".join(f"wl{r}" for r in range(ROWS))
     lines = ["model word line: rise of row 5 from WLEN"]
     lines += includes(header, netlist) + word_line_load()
     lines += ["VDD vdd 0 {vdd}", "VWLENIN wlen_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
               "XWLEN wlen_in wlen vdd 0 inverter_x4",
               f"XDECODER vdd 0 vdd 0 wlen 0 {word_lines} vdd 0 row_decoder",
-              "XLOADED wl5 vdd vdd vdd 0 word_line_load"]
+              "XLOADED wl5 vdd vdd vdd 0 word_line_load",
+              "XREPLICA wlen 0 rbl_trip vdd vdd vdd 0 replica"]
     lines += [f"XGROUP{c} vdd vdd wl5 vdd 0 bitcell" for c in range(4)]
     lines += ["* estimated wire load", "CWIRE_GROUP wl5 0 1.2f",
-              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5)",
-              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5)", RUN_TIME, ".endc", ".end"]
+              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5) v(xreplica.rwl)",
+              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5) v(xreplica.rwl)", RUN_TIME, ".endc", ".end"]
     return lines
 
 
+def ramp(time, wave, vdd, what):
+    """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings, and its
+    pass through VDD/2."""
+    early, half, late = (first_crossing(time, wave, share * vdd, True, 1e-9, 3e-9) for share in (0.2, 0.5, 0.8))
+    if any(math.isnan(x) for x in (early, half, late)):
+        raise MeasureError(f"{what} does not rise through 20 %, 50 % and 80 % of VDD")
+    return (late - early) / 0.6, half
+
+
 def word_line_rise(folder, vdd):
-    """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings."""
-    table = load(folder / "word_line.txt", required=["time", "v(wl5)"])
-    early = first_crossing(table["time"], table["v(wl5)"], 0.2 * vdd, True, 1e-9, 3e-9)
-    late = first_crossing(table["time"], table["v(wl5)"], 0.8 * vdd, True, 1e-9, 3e-9)
-    if math.isnan(early) or math.isnan(late):
-        raise MeasureError("the decoder's word line does not rise through 20 % and 80 % of VDD")
-    return (late - early) / 0.6
+    """The row's rise, and the replica word line's rise and lag behind the row at VDD/2."""
+    table = load(folder / "word_line.txt", required=["time", "v(wl5)", "v(xreplica.rwl)"])
+    rise, half = ramp(table["time"], table["v(wl5)"], vdd, "the decoder's word line")
+    replica_rise, replica_half = ramp(table["time"], table["v(xreplica.rwl)"], vdd, "the replica's word line")
+    return rise, replica_rise, replica_half - half
 
 
 def sweep_deck(header, netlist, vdd):
@@ -185,30 +203,43 @@ def capacitance_deck(header, netlist, vdd):
     return lines + control
 
 
-def cell_spread_deck(header, netlist):
-    """Read current of SAMPLES open cells at VDD, each its own mismatch draw."""
-    lines = ["model cell spread: read current of mismatch samples"]
+def cell_spread_deck(header, netlist, vdd):
+    """Read current of SAMPLES open cells, each its own mismatch draw, over the bias range of a read."""
+    lines = ["model cell spread: read current of mismatch samples over the read's bias range"]
     lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", "VCELLBL cell_bl 0 {vdd}", "VCELLWL cell_wl 0 {vdd}", ""]
+    lines += ["VDD vdd 0 {vdd}", "VCELLBL cell_bl 0 {vdd}", "VCELLBLB cell_blb 0 {vdd}", "VCELLWL cell_wl 0 {vdd}",
+              "", "* the side that holds 1 stays on a precharged bit line, or a low bit line would write it"]
     for n in range(SAMPLES):
         lines += [f"XLEFT{n} qb{n} q{n} bl{n} cell_wl vdd 0 bitcell_half",
-                  f"XRIGHT{n} q{n} qb{n} cell_bl cell_wl vdd 0 bitcell_half",
+                  f"XRIGHT{n} q{n} qb{n} cell_blb cell_wl vdd 0 bitcell_half",
                   f"VSAMPLE{n} cell_bl bl{n} 0", f".nodeset v(q{n})=0 v(qb{n})={{vdd}}"]
-    lines += [".control", "op"]
-    lines += [f"let sample{n} = vsample{n}#branch" for n in range(SAMPLES)]
-    lines += [f"echo model_figure cell_sample{n} = $&sample{n}" for n in range(SAMPLES)]
+    bit_step = (SPREAD_BIT_LINE[1] - SPREAD_BIT_LINE[0]) * vdd
+    word_step = (SPREAD_WORD_LINE[1] - SPREAD_WORD_LINE[0]) * vdd
+    currents = " ".join(f"i(VSAMPLE{n})" for n in range(SAMPLES))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc VCELLBL {SPREAD_BIT_LINE[0] * vdd:.5f} {SPREAD_BIT_LINE[-1] * vdd + bit_step / 4:.5f} {bit_step:.5f} "
+              f"VCELLWL {SPREAD_WORD_LINE[0] * vdd:.5f} {SPREAD_WORD_LINE[-1] * vdd + word_step / 4:.5f} {word_step:.5f}",
+              f"wrdata cell_spread.txt v(cell_bl) v(cell_wl) {currents}"]
     return lines + [RUN_TIME, ".endc", ".end"]
 
 
+def offset_levels():
+    """Input difference of each decision, the rising staircase on even decisions and the falling one on odd."""
+    count = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+    levels = []
+    for n in range(count):
+        levels += [-OFFSET_RANGE + n * OFFSET_STEP, OFFSET_RANGE - n * OFFSET_STEP]
+    return levels
+
+
 def offset_staircase():
-    """PWL points of the latch's input difference, one level a decision, and the number of levels."""
-    steps = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+    """PWL points of the latch's input difference, one level a decision, and the number of decisions."""
+    levels = offset_levels()
     points = []
-    for n in range(steps):
-        level = -OFFSET_RANGE + n * OFFSET_STEP
+    for n, level in enumerate(levels):
         start = n * DECISION_PERIOD
         points += [f"{ns(start + 50e-12)} {level:.5f}", f"{ns(start + DECISION_PERIOD)} {level:.5f}"]
-    return "pwl(0 " + f"{-OFFSET_RANGE:.5f} " + " ".join(points) + ")", steps
+    return "pwl(0 " + f"{levels[0]:.5f} " + " ".join(points) + ")", len(levels)
 
 
 def latch_inputs(vdd, steps):
@@ -220,11 +251,11 @@ def latch_inputs(vdd, steps):
 
 
 def offset_deck(header, netlist, vdd):
-    """Input offset of SAMPLES latches, each its own mismatch draw, on one staircase of input difference."""
+    """Input offset of SAMPLES latches, each its own mismatch draw, on the two staircases of input difference."""
     staircase, steps = offset_staircase()
     lines = ["model latch offset over mismatch samples"]
     lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", "", "* input difference, one step a decision",
+    lines += ["VDD vdd 0 {vdd}", "", "* input difference, one level a decision",
               f"VDIFF diff 0 {staircase}"] + latch_inputs(vdd, steps)
     lines += ["* SAE from its own buffer for each latch, as the macro's inverter_x4"]
     for n in range(SAMPLES):
@@ -237,18 +268,24 @@ def offset_deck(header, netlist, vdd):
     return lines, steps
 
 
+def replica_ramps(vdd, slope):
+    """The replica bit line as one falling ramp a code at the model's slope, and the trim code's sources."""
+    fall = vdd / slope
+    points, trim = [], {i: [] for i in range(3)}
+    for code in range(model.CODES):
+        start = 1e-9 + code * TIMING_PERIOD
+        points += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
+                   f"{ns(start + 2.6e-9)} {vdd:.4f}"]
+        for i in range(3):
+            trim[i].append((start - 0.5e-9, high((code >> i) & 1)))
+    return ([f"VRBL rbl 0 pwl(0 {vdd:.4f} " + " ".join(points) + ")"]
+            + [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)])
+
+
 def nominal_deck(header, netlist, vdd, slope):
     """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
     staircase, steps = offset_staircase()
     off = ["0"] * ROWS
-    fall = vdd / slope
-    ramp, trim = [], {i: [] for i in range(3)}
-    for code in range(model.CODES):
-        start = 1e-9 + code * 4e-9
-        ramp += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
-                 f"{ns(start + 2.6e-9)} {vdd:.4f}"]
-        for i in range(3):
-            trim[i].append((start - 0.5e-9, high((code >> i) & 1)))
     lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
     lines += includes(header, netlist)
     lines += ["VDD vdd 0 {vdd}", "",
@@ -258,21 +295,36 @@ def nominal_deck(header, netlist, vdd, slope):
               "* the schematic latch beside it, whose nominal offset is the bench's own",
               "XSCHEMATIC dl dlb latch_sae schematic_out schematic_outb vdd 0 sense_latch",
               slice_instance("XSLICE", "slice_bl", "slice_blb", off, "0", "0", "dl", "dlb", "latch_sae", "slice_out"), "",
-              "* replica bit line as a ramp at the model's slope into the trip detector and sense-enable path",
-              "VRBL rbl 0 pwl(0 " + f"{vdd:.4f} " + " ".join(ramp) + ")",
-              "XTRIP rbl rbl_trip vdd 0 inverter_x1",
-              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
-    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)]
+              "* replica bit line as a ramp at the model's slope into the trip detector and sense-enable path"]
+    lines += replica_ramps(vdd, slope) + ["XTRIP rbl rbl_trip vdd 0 inverter_x1",
+                                          "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
     lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its load of four latches and wire",
               "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
               "* estimated wire load", "CWIRE_SAE sae 0 10f"]
     for n in range(4):
         lines.append(f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch")
-    stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * 4e-9)
+    stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * TIMING_PERIOD)
     probes = "v(diff) v(slice_out) v(schematic_out) v(rbl) v(rbl_trip) v(sae)"
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
               f"tran 20p {ns(stop)} 0 50p", f"wrdata nominal.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines, steps
+
+
+def timing_spread_deck(header, netlist, vdd, slope):
+    """Trip detector and trim_delay of SAMPLES replica paths, each its own mismatch draw, at every code,
+    each loaded by its own SAE gate."""
+    lines = ["model timing spread: trip detector and trim delay over mismatch samples"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "", "* replica bit line as a ramp at the model's slope"] + replica_ramps(vdd, slope)
+    for n in range(SAMPLES):
+        lines += [f"XTRIP{n} rbl trip{n} vdd 0 inverter_x1",
+                  f"XTRIM{n} trip{n} delayed{n} trim0 trim1 trim2 vdd 0 trim_delay",
+                  f"XSAEGATE{n} delayed{n} vdd vdd sae_b{n} vdd 0 nand3_x1"]
+    outputs = " ".join(f"v(delayed{n})" for n in range(SAMPLES))
+    stop = 1e-9 + model.CODES * TIMING_PERIOD
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save v(rbl) {outputs}",
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata timing_samples.txt v(rbl) {outputs}", RUN_TIME, ".endc", ".end"]
+    return lines
 
 
 def held_latch():
@@ -383,10 +435,28 @@ def cell_parameters(folder, vdd):
             {"volts": mux["v(mux_bl)"].tolist(), "siemens": (np.abs(mux["i(vmuxdl)"]) / 0.010).tolist()})
 
 
-def cell_spread(log):
-    found = figures(log, [f"cell_sample{n}" for n in range(SAMPLES)], "cell spread run")
-    currents = np.abs([found[f"cell_sample{n}"] for n in range(SAMPLES)])
-    return float(np.std(currents, ddof=1) / np.mean(currents)), currents
+def cell_spread(folder, vdd):
+    """Relative spread of the samples' read current on the bias grid, one row a word-line level."""
+    names = [f"i(vsample{n})" for n in range(SAMPLES)]
+    table = load(folder / "cell_spread.txt", required=["v(cell_bl)", "v(cell_wl)"] + names, ordered=False)
+    bit_line, word_line = table["v(cell_bl)"], table["v(cell_wl)"]
+    currents = np.abs(np.array([table[name] for name in names]))
+    grid_bit = [share * vdd for share in SPREAD_BIT_LINE]
+    grid_word = [share * vdd for share in SPREAD_WORD_LINE]
+    rows = []
+    for level in grid_word:
+        row = []
+        for point in grid_bit:
+            chosen = np.nonzero((np.abs(word_line - level) < 1e-4) & (np.abs(bit_line - point) < 1e-4))[0]
+            if len(chosen) != 1:
+                raise MeasureError(f"the cell spread run has {len(chosen)} points at {point:.3g} V on the bit line "
+                                   f"and {level:.3g} V on the word line, one expected")
+            samples = currents[:, chosen[0]]
+            if np.mean(samples) <= 0:
+                raise MeasureError(f"the cells carry no read current at {point:.3g} V and {level:.3g} V")
+            row.append(float(np.std(samples, ddof=1) / np.mean(samples)))
+        rows.append(row)
+    return {"bit_line_volts": grid_bit, "word_line_volts": grid_word, "relative": rows}
 
 
 def decisions(time, diff, output, vdd, steps):
@@ -399,35 +469,47 @@ def decisions(time, diff, output, vdd, steps):
     return levels, states
 
 
-def offset(levels, states, what):
-    """The input difference where the decision changes, which must change once over the sweep."""
+def crossing(levels, states, what):
+    """The input difference where the decision changes, which must change once over one staircase."""
     changes = [n for n in range(1, len(states)) if states[n] != states[n - 1]]
     if len(changes) != 1:
-        raise MeasureError(f"{what} changes its decision {len(changes)} times over the sweep, once expected")
+        raise MeasureError(f"{what} changes its decision {len(changes)} times over a staircase, once expected")
     n = changes[0]
     return (levels[n - 1] + levels[n]) / 2
 
 
+def offset(levels, states, what):
+    """(offset, hysteresis) from the interleaved staircases.
+
+    The rising staircase's levels are decided after the falling one's, which read high, so it crosses
+    half the hysteresis below the offset, and the falling one as far above."""
+    rising = crossing(levels[0::2], states[0::2], f"{what} on the rising staircase")
+    falling = crossing(levels[1::2], states[1::2], f"{what} on the falling staircase")
+    return (rising + falling) / 2, falling - rising
+
+
 def latch_spread(folder, vdd, steps):
     table = load(folder / "latch_samples.txt")
-    offsets = []
+    offsets, hystereses = [], []
     for n in range(SAMPLES):
         levels, states = decisions(table["time"], table["v(diff)"], table[f"v(out{n})"], vdd, steps)
-        offsets.append(offset(levels, states, f"latch sample {n}"))
-    return float(np.mean(offsets)), float(np.std(offsets, ddof=1)), offsets
+        found, hysteresis = offset(levels, states, f"latch sample {n}")
+        offsets.append(found)
+        hystereses.append(hysteresis)
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1)), float(np.mean(hystereses)), offsets
 
 
 def nominal_figures(folder, vdd, steps):
     table = load(folder / "nominal.txt")
     time = table["time"]
     levels, states = decisions(time, table["v(diff)"], table["v(slice_out)"], vdd, steps)
-    drawn_offset = offset(levels, states, "the drawn latch")
+    drawn_offset, _ = offset(levels, states, "the drawn latch")
     levels, states = decisions(time, table["v(diff)"], table["v(schematic_out)"], vdd, steps)
-    drawn_offset -= offset(levels, states, "the schematic latch")
+    schematic_offset, _ = offset(levels, states, "the schematic latch")
     half = vdd / 2
     trips, delays = [], []
     for code in range(model.CODES):
-        start = 1e-9 + code * 4e-9
+        start = 1e-9 + code * TIMING_PERIOD
         ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
         trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, start + 2.5e-9)
         sae = first_crossing(time, table["v(sae)"], half, True, start, start + 2.5e-9)
@@ -435,7 +517,25 @@ def nominal_figures(folder, vdd, steps):
             raise MeasureError(f"code {code}: the trip detector or SAE does not switch in its window")
         trips.append(trip - ramp)
         delays.append(sae - trip)
-    return drawn_offset, trips, delays
+    return drawn_offset - schematic_offset, schematic_offset, trips, delays
+
+
+def timing_spread(folder, vdd):
+    """Spread over the samples of the delay from the ramp's pass through VDD/2 to trim_delay's output, each code."""
+    table = load(folder / "timing_samples.txt")
+    time, half = table["time"], vdd / 2
+    sigmas = []
+    for code in range(model.CODES):
+        start = 1e-9 + code * TIMING_PERIOD
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
+        delays = []
+        for n in range(SAMPLES):
+            out = first_crossing(time, table[f"v(delayed{n})"], half, True, start, start + 2.5e-9)
+            if math.isnan(ramp) or math.isnan(out):
+                raise MeasureError(f"timing sample {n}, code {code}: trim_delay's output does not rise in its window")
+            delays.append(out - ramp)
+        sigmas.append(float(np.std(delays, ddof=1)))
+    return sigmas
 
 
 def noise_figures(folder, log, vdd):
@@ -476,7 +576,7 @@ def read_path_figures(folder, vdd):
         expected = row % 2
         got = int(value_at(time, table["v(q)"], start + READ_PERIOD - 0.5e-9) > half)
         rows.append({"code": code, "replica_half_ns": (replica - word_line) * 1e9,
-                     "sae_ns": (sae - word_line) * 1e9,
+                     "replica_trip_ns": (trip - word_line) * 1e9, "sae_ns": (sae - word_line) * 1e9,
                      "trip_split_mv": difference("v(blb0)", "v(bl0)", trip) * 1e3,
                      "bit_line_split_mv": difference("v(blb0)", "v(bl0)", sae) * 1e3,
                      "data_line_split_mv": difference("v(dlb)", "v(dl)", sae) * 1e3,
@@ -494,8 +594,9 @@ def main():
         except ValueError:
             raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
+        # nominal block runs
         run(folder, "word_line", word_line_deck(header, netlist))
-        rise = word_line_rise(folder, vdd)
+        rise, replica_rise, replica_lag = word_line_rise(folder, vdd)
         run(folder, "sweeps", sweep_deck(header, netlist, vdd))
         cell_current, mux = cell_parameters(folder, vdd)
         log = run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
@@ -503,70 +604,89 @@ def main():
         found = figures(log, names, "capacitance run")
         bit_line = float(np.mean([found[name] for name in names if name.startswith("c_bl")]))
         data_line = float(np.mean([found[name] for name in names if name.startswith("c_dl")]))
-
-        spread_header = mismatch_header(header, folder)
-        current_sigma, _ = cell_spread(run(folder, "cell_spread", cell_spread_deck(spread_header, netlist)))
-        lines, steps = offset_deck(spread_header, netlist, vdd)
-        run(folder, "offset", lines)
-        offset_mean, offset_sigma, _ = latch_spread(folder, vdd, steps)
-
         noise_log = run(folder, "noise", noise_deck(header, netlist, vdd))
         noise, band_edge = noise_figures(folder, noise_log, vdd)
 
-        # the replica's slope at VDD/2 sets the ramp of the trip detector's block run
-        draft = model.Corner({"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
-                              "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
-                              "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
-                              "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
-                              "latch_offset_mean": offset_mean, "latch_offset_sigma": offset_sigma,
-                              "latch_noise_rms": noise})
-        slope = model.replica_slope(draft)
+        # mismatch samples of the cell and the latch
+        spread_header = mismatch_header(header, folder)
+        run(folder, "cell_spread", cell_spread_deck(spread_header, netlist, vdd))
+        spread = cell_spread(folder, vdd)
+        lines, steps = offset_deck(spread_header, netlist, vdd)
+        run(folder, "offset", lines)
+        offset_mean, offset_sigma, hysteresis, _ = latch_spread(folder, vdd, steps)
+
+        # the replica's slope at VDD/2 sets the ramp of the trip detector's block runs
+        parameters = {"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
+                      "cell_current_spread": spread, "word_line_rise": rise,
+                      "replica_word_line_rise": replica_rise, "replica_word_line_lag": replica_lag,
+                      "mux_conductance": mux, "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
+                      "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
+                      "timing_sigma": [0.0] * model.CODES, "latch_offset_mean": offset_mean,
+                      "latch_offset_sigma": offset_sigma, "latch_hysteresis": hysteresis,
+                      "latch_noise_estimate_rms": noise}
+        slope = model.replica_slope(model.Corner(parameters))
         lines, steps = nominal_deck(header, netlist, vdd, slope)
         run(folder, "nominal", lines)
-        drawn_offset, trips, delays = nominal_figures(folder, vdd, steps)
+        drawn_offset, schematic_offset, trips, delays = nominal_figures(folder, vdd, steps)
+        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, slope))
+        timing_sigma = timing_spread(folder, vdd)
 
-        parameters = {"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
-                      "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
-                      "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
-                      "replica_cells": REPLICA_CELLS, "trip_delay": float(np.mean(trips)), "sae_delay": delays,
-                      "latch_offset_mean": drawn_offset + offset_mean, "latch_offset_sigma": offset_sigma,
-                      "latch_noise_rms": noise}
+        parameters.update({"trip_delay": float(np.mean(trips)), "sae_delay": delays, "timing_sigma": timing_sigma,
+                           "latch_offset_mean": drawn_offset + offset_mean})
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         corner = model.Corner(parameters)
         predicted = model.predict(corner)
+        for line in model.report(corner):
+            print(line, file=sys.stderr)
 
         run(folder, "read_path", read_path_deck(header, netlist, vdd))
         measured = read_path_figures(folder, vdd)
 
         for p, m in zip(predicted, measured):
             c = p["code"]
-            print(f"code {c}: model replica {p['replica_half_ns']:.4f} ns, SAE {p['sae_ns']:.4f} ns, "
+            print(f"code {c}: model trip {p['replica_trip_ns']:.4f} ns, SAE {p['sae_ns']:.4f} ns, "
                   f"split {p['bit_line_split_mv']:.1f} mV at the bit line, {p['data_line_split_mv']:.1f} mV "
-                  f"at the data line; transistors replica {m['replica_half_ns']:.4f} ns, SAE {m['sae_ns']:.4f} ns, "
+                  f"at the data line; transistors trip {m['replica_trip_ns']:.4f} ns, SAE {m['sae_ns']:.4f} ns, "
                   f"split {m['bit_line_split_mv']:.1f} mV and {m['data_line_split_mv']:.1f} mV", file=sys.stderr)
             print(f"split_model_c{c}_mv = {p['bit_line_split_mv']:.6g}")
             print(f"split_transistor_c{c}_mv = {m['bit_line_split_mv']:.6g}")
             print(f"data_split_model_c{c}_mv = {p['data_line_split_mv']:.6g}")
             print(f"data_split_transistor_c{c}_mv = {m['data_line_split_mv']:.6g}")
-            print(f"failure_log10_c{c} = {p['failure_log10']:.6g}")
+            print(f"sae_model_c{c}_ns = {p['sae_ns']:.6g}")
+            print(f"sae_transistor_c{c}_ns = {m['sae_ns']:.6g}")
+            print(f"weakest_split_c{c}_mv = {p['weakest_split_mv']:.6g}")
+            print(f"margin_sigma_c{c} = {p['margin_sigma']:.6g}")
+            print(f"die_failure_fitted_c{c} = {p['die_failure_fitted']:.6g}")
+            print(f"die_failure_bound_c{c} = {p['die_failure_bound']:.6g}")
         print(f"word_line_rise_ps = {rise * 1e12:.6g}")
+        print(f"replica_word_line_lag_ps = {replica_lag * 1e12:.6g}")
         print(f"bit_line_ff = {bit_line * 1e15:.6g}")
         print(f"data_line_ff = {data_line * 1e15:.6g}")
         print(f"cell_current_ua = {cell_current['amps'][-1][-1] * 1e6:.6g}")
-        print(f"cell_current_sigma_pct = {current_sigma * 100:.6g}")
+        print(f"cell_current_sigma_vdd_pct = {spread['relative'][-1][-1] * 100:.6g}")
+        print(f"cell_current_sigma_max_pct = {max(max(row) for row in spread['relative']) * 100:.6g}")
+        print(f"replica_sigma_ps = {model.replica_sigma(corner) * 1e12:.6g}")
+        print(f"timing_sigma_max_ps = {max(timing_sigma) * 1e12:.6g}")
+        print(f"sae_sigma_max_ps = {max(model.path_sigma(corner)) * 1e12:.6g}")
+        print(f"offset_schematic_mv = {schematic_offset * 1e3:.6g}")
         print(f"offset_drawn_mv = {drawn_offset * 1e3:.6g}")
         print(f"offset_mean_mv = {offset_mean * 1e3:.6g}")
         print(f"offset_sigma_mv = {offset_sigma * 1e3:.6g}")
+        print(f"offset_hysteresis_mv = {hysteresis * 1e3:.6g}")
         print(f"noise_estimate_mv = {noise * 1e3:.6g}")
         print(f"noise_band_ghz = {band_edge * 1e-9:.6g}")
-        needed = model.required_split(corner)
-        margins = [p["data_line_split_mv"] - needed * 1e3 for p in predicted]
+        needed = model.latch_need(corner)
+        margins = [p["weakest_split_mv"] - needed * 1e3 for p in predicted]
         shipped = trim.shipped_code([margin >= 0 for margin in margins])
         print(f"required_split_mv = {needed * 1e3:.6g}")
-        print(f"margin_6sigma_mv = {min(margins):.6g}")
+        print(f"margin_die_mv = {min(margins):.6g}")
+        print(f"margin_die_sigma = {min(p['margin_sigma'] for p in predicted):.6g}")
         print(f"shipped_code = {shipped}")
-        print(f"failure_log10_shipped = {predicted[shipped]['failure_log10']:.6g}")
+        print(f"die_failure_fitted_shipped = {predicted[shipped]['die_failure_fitted']:.6g}")
+        print(f"die_failure_bound_shipped = {predicted[shipped]['die_failure_bound']:.6g}")
         print(f"reads_correct = {sum(m['read_correct'] for m in measured)}")
+        print(f"replica_error_pct = {model.error_pct([p['replica_trip_ns'] for p in predicted], [m['replica_trip_ns'] for m in measured], 'replica trip'):.6g}")
+        print(f"sae_error_pct = {model.error_pct([p['sae_ns'] for p in predicted], [m['sae_ns'] for m in measured], 'SAE time'):.6g}")
         print(f"data_split_error_pct = {model.split_error_pct([p['data_line_split_mv'] for p in predicted], [m['data_line_split_mv'] for m in measured]):.6g}")
         print(f"split_error_pct = {model.split_error_pct([p['bit_line_split_mv'] for p in predicted], [m['bit_line_split_mv'] for m in measured]):.6g}")
     except MeasureError as error:

@@ -45,7 +45,7 @@ def guard(trim_run, corner_run, sigmas=model.SIGMAS_SHIPPED):
             "lost_mv": (at_trim[smallest] - at_corner[smallest]) * 1e3,
             "margin_mv": (at_corner[code] - needed_corner) * 1e3,
             "guard_step_ps": (trim_run.sae_delay[code] - trim_run.sae_delay[smallest]) * 1e12,
-            "failure_log10": model.failure_log10(corner_run)[code]}
+            "die_failure_bound": model.predict(corner_run)[code]["die_failure_bound"]}
 
 
 def main():
@@ -57,7 +57,7 @@ def main():
         trims, corners = runs(arguments.trim_runs), runs(arguments.corner_runs)
         print("| Process | Trim run | Corner run | Pass map | Code | Needed at trim (mV) | Split at trim (mV) "
               "| Guard step (mV) | Guard step (ps) | Lost to corner (mV) | Needed at corner (mV) "
-              "| Split at corner (mV) | Margin (mV) | log10 failure |")
+              "| Split at corner (mV) | Margin (mV) | Die failure, at most |")
         print("|---" * 14 + "|")
         worst_margin = None
         for process in PROCESSES:
@@ -65,7 +65,7 @@ def main():
             print(f"| {process} | {trims[process][0]} | {corners[process][0]} | {row['pass_map']} | {row['code']} "
                   f"| {row['needed_trim_mv']:.0f} | {row['split_trim_mv']:.0f} | {row['guard_step_mv']:.0f} "
                   f"| {row['guard_step_ps']:.1f} | {row['lost_mv']:.0f} | {row['needed_corner_mv']:.0f} "
-                  f"| {row['split_corner_mv']:.0f} | {row['margin_mv']:.0f} | {row['failure_log10']:.0f} |")
+                  f"| {row['split_corner_mv']:.0f} | {row['margin_mv']:.0f} | {row['die_failure_bound']:.1e} |")
             worst_margin = row["margin_mv"] if worst_margin is None else min(worst_margin, row["margin_mv"])
         print(f"least margin of a {model.SIGMAS_SHIPPED:g}-sigma die at its shipped code = {worst_margin:.0f} mV")
         if worst_margin <= 0:

@@ -25,6 +25,7 @@ class GuardTest(unittest.TestCase):
         self.assertAlmostEqual(row["lost_mv"], 0.0)
         self.assertAlmostEqual(row["guard_step_ps"], 10.0, places=6)
         self.assertGreater(row["margin_mv"], 0)
+        self.assertAlmostEqual(row["die_failure_bound"], model.tail_bound(), delta=1e-12)
 
     def test_weaker_corner_loses_split(self):
         weak = corner(cell_current={"bit_line_volts": [0.0, 1.8], "word_line_volts": [0.0, 1.8],

@@ -59,11 +59,20 @@ def expected_reads(cycles):
     return [(n, c.data) for n, c in enumerate(cycles) if not c.write]
 
 
-def cell_node(column, row, side="q"):
-    """The storage node of a cell in the macro, as the benches probe it.
+def array_address(row, select):
+    return row << 2 | select
 
-    The four slices are simulated from their flat extracted layout, where the schematic's
-    xcell3/q becomes the net xcell3_q, while the twelve columns stay hierarchical."""
-    if column % 4 == 0:
-        return f"v(xdut.xslice{column // 4}.xcell{row}_{side})"
-    return f"v(xdut.xcolumn{column}.xcell{row}.{side})"
+
+# The array bench writes row 3 at column address 1 and row 12 at column address 2 with
+# alternating bits, reads both back, then writes and reads the inverse. Every bit group so holds
+# and returns both values, and every sense-latch output changes on every read after the first.
+ARRAY_CYCLES = [
+    Cycle(True, array_address(3, 1), 0x5),
+    Cycle(True, array_address(12, 2), 0xA),
+    Cycle(False, array_address(3, 1), 0x5),
+    Cycle(False, array_address(12, 2), 0xA),
+    Cycle(True, array_address(3, 1), 0xA),
+    Cycle(True, array_address(12, 2), 0x5),
+    Cycle(False, array_address(12, 2), 0x5),
+    Cycle(False, array_address(3, 1), 0xA),
+]

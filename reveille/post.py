@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from reveille import butterfly, patterns, reads, schedule, sweeps
+from reveille import butterfly, nodes, patterns, reads, schedule, sweeps
 from reveille.waveform import MeasureError, first_crossing, load
 
 
@@ -68,10 +68,10 @@ def access_run(table, cycles, with_access, probes=()):
 
 # stages of the access path, each from the previous line's crossing, with the edge it takes
 STAGES = [
-    ("stage_wlen_ns", "v(xdut.wlen)", True),
-    ("stage_word_line_ns", "v(xdut.wl0)", True),
-    ("stage_trip_ns", "v(xdut.xreplica.rbl)", False),
-    ("stage_sae_ns", "v(xdut.sae)", True),
+    ("stage_wlen_ns", nodes.macro("wlen"), True),
+    ("stage_word_line_ns", nodes.word_line(0), True),
+    ("stage_trip_ns", nodes.replica("rbl"), False),
+    ("stage_sae_ns", nodes.macro("sae"), True),
 ]
 
 
@@ -126,7 +126,29 @@ def hold():
     print_figure("snm_mv", butterfly.static_noise_margin(read["v(x)"], read["v(q)"], read["v(qb)"]) * 1e3)
 
 
-COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold}
+def array_reads():
+    """Each read of the array bench with its WLEN edge, expected word and the word read before it."""
+    found = []
+    previous = 0
+    for n, cycle in enumerate(patterns.ARRAY_CYCLES):
+        if not cycle.write:
+            found.append(reads.Read(schedule.array_start(n) + schedule.ARRAY_WLEN_ON, cycle.data, previous))
+            previous = cycle.data
+    return found
+
+
+def array_rw():
+    outputs = [f"v(out{i})" for i in range(4)]
+    signals = load(run_folder() / "array_rw.txt", required=["time", "v(wlen)"] + outputs)
+    verdict = reads.judge_reads(signals, array_reads(), supply(), schedule.ARRAY_PERIOD,
+                                clock="v(wlen)", output="v(out{})")
+    print_figure("bits_correct", verdict.bits_correct)
+    for error in verdict.errors:
+        print(f"array_rw: {error}", file=sys.stderr)
+
+
+COMMANDS = {"checkerboard": checkerboard, "address": address, "margins": margins, "hold": hold,
+            "array_rw": array_rw}
 
 
 def run_command(commands, argv=None, description=__doc__):

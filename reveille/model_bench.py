@@ -10,13 +10,11 @@ import sys
 import numpy as np
 
 from reveille import model, trim
+from reveille.deck import RUN_TIME, high, ns, pwl
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-
-from generate_benches import RUN_TIME, high, ns, pwl  # noqa: E402
 
 ROWS = 16
 REPLICA_CELLS = 4

@@ -5,14 +5,12 @@ import pathlib
 import subprocess
 import sys
 
+from reveille import deck as benches
 from reveille import nodes, patterns, schedule, trim
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-
-import generate_benches as benches  # noqa: E402
 
 DECK = "trim.sp"
 TABLE = "trim.txt"

@@ -72,7 +72,7 @@ def non_negative(name, value):
 
 def relative_spread(name, value):
     number = non_negative(name, value)
-    if number >= 0.5:
+    if number >= 1.0:
         raise ModelError(f"{name} is {number:.3g}, which is not a relative spread")
     return number
 
@@ -145,6 +145,10 @@ class Corner:
                 "mux_conductance", conductance["volts"], conductance["siemens"], self.vdd)
             self.bit_line_capacitance = positive("bit_line_capacitance", parameters["bit_line_capacitance"])
             self.data_line_capacitance = positive("data_line_capacitance", parameters["data_line_capacitance"])
+            self.replica_bit_line_capacitance = positive("replica_bit_line_capacitance",
+                                                         parameters["replica_bit_line_capacitance"])
+            self.replica_data_line_capacitance = positive("replica_data_line_capacitance",
+                                                          parameters["replica_data_line_capacitance"])
             self.replica_cells = int(positive("replica_cells", parameters["replica_cells"]))
             self.trip_delay = positive("trip_delay", parameters["trip_delay"])
             self.sae_delay = self.per_code("sae_delay", parameters["sae_delay"], positive)
@@ -219,6 +223,9 @@ def column_step(corner, time, bit_line, data_line, draws, cells, replica=False):
     """Rates of the bit line, discharged by its cells, and of the data line behind the mux leg."""
     through_mux = mux_conductance(corner, bit_line) * (bit_line - data_line)
     read = cell_current(corner, bit_line, word_line(corner, time, replica), draws, cells)
+    if replica:
+        return (-(read + through_mux) / corner.replica_bit_line_capacitance,
+                through_mux / corner.replica_data_line_capacitance)
     return -(read + through_mux) / corner.bit_line_capacitance, through_mux / corner.data_line_capacitance
 
 
@@ -263,16 +270,32 @@ def replica_fall_time(corner, level, draw=0.0):
     raise ModelError(f"the bit line does not reach {level:.3g} V within {TIME_LIMIT * 1e9:.3g} ns")
 
 
+def replica_wave(corner, step=5e-12):
+    """The replica bit line from the start of its word line's rise until it falls below a twentieth
+    of VDD, as (time, volts) points every step."""
+    cells = corner.replica_cells
+    time = min(-corner.word_line_rise, corner.replica_word_line_lag - corner.replica_word_line_rise) / 2
+    bit_line, data_line, draws = np.array([corner.vdd]), np.array([corner.vdd]), np.array([0.0])
+    points, next_point = [(time, corner.vdd)], time + step
+    while bit_line[0] > 0.05 * corner.vdd:
+        if time >= TIME_LIMIT:
+            raise ModelError(f"the replica bit line does not fall within {TIME_LIMIT * 1e9:.3g} ns")
+        k1 = column_step(corner, time, bit_line, data_line, draws, cells, True)
+        k2 = column_step(corner, time + TIME_STEP, bit_line + TIME_STEP * k1[0], data_line + TIME_STEP * k1[1],
+                         draws, cells, True)
+        bit_line = np.maximum(bit_line + TIME_STEP * (k1[0] + k2[0]) / 2, 0.0)
+        data_line = data_line + TIME_STEP * (k1[1] + k2[1]) / 2
+        time += TIME_STEP
+        if time >= next_point:
+            points.append((time, float(bit_line[0])))
+            next_point += step
+    points.append((time, float(bit_line[0])))
+    return points
+
+
 def replica_half_time(corner, draw=0.0):
     """The replica bit line, k cells on a column's load, reaches VDD/2 this long after the word line."""
     return replica_fall_time(corner, corner.vdd / 2, draw)
-
-
-def replica_slope(corner):
-    """The replica bit line's rate of fall through VDD/2, in V/s, over a tenth of VDD."""
-    early = replica_fall_time(corner, 0.55 * corner.vdd)
-    late = replica_fall_time(corner, 0.45 * corner.vdd)
-    return 0.1 * corner.vdd / (late - early)
 
 
 def replica_trip_time(corner):

@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from reveille import model, trim
-from reveille.deck import RUN_TIME, high, ns, pwl
+from reveille import model, nodes, patterns, trim
+from reveille.deck import RUN_TIME, cell_presets, high, ns, pwl
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
@@ -24,8 +24,10 @@ SAMPLES = 40
 # taken in turn, one rising from -OFFSET_RANGE and one falling from OFFSET_RANGE. Each level of
 # one is then decided after a level of the other, and the two crossings straddle the offset by
 # the hysteresis.
-OFFSET_RANGE = 0.20
+OFFSET_RANGE = 0.16
 OFFSET_STEP = 0.010
+# the nominal latches, drawn and schematic, sit near 0, so their staircases span less
+NOMINAL_RANGE = 0.06
 DECISION_PERIOD = 2e-9
 # The read path reads row 5 and row 6 of the slice's column by turns, so that Q toggles.
 READ_ROWS = [5, 6]
@@ -39,17 +41,29 @@ CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
 WORD_LINE_LEVELS = 12
 # The cell-current spread is taken over the bias range of a read, the bit line from VDD down to a
 # tenth of it and the word line from 5/8 of VDD up. Below that the cell is near its threshold, where
-# the spread of a current of a few microamperes passes 50 %, and the model takes the lowest level's.
+# the spread of a current of a few microamperes passes 50 % at ss, and the model takes the lowest
+# level's, since the word line passes there in a few picoseconds.
 SPREAD_BIT_LINE = (0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
 SPREAD_WORD_LINE = (0.625, 0.75, 0.875, 1.0)
-# the replica path's samples run every code in turn, one ramp of RBL a code
-TIMING_PERIOD = 4e-9
+# The replica path's runs take every code in turn, one fall of RBL a code, which stays low for
+# TIMING_WINDOW and then rises to reset the path. Twenty samples give its spread to about 16 %.
+TIMING_PERIOD = 2e-9
+TIMING_WINDOW = 1.2e-9
+TIMING_SAMPLES = 20
 FIGURE = re.compile(r"^model_figure\s+(\S+)\s+=\s+(\S+)\s*$")
 
 
-def includes(header, netlist):
+def includes(header, netlist, extra=()):
+    """The corner, the configuration's cells and the schematic levels above them that the netlist lacks.
+
+    Once a block's layout is listed in the configuration, the netlist holds its extraction, and its
+    schematic is then left out."""
+    text = pathlib.Path(netlist).read_text(errors="replace").lower() if pathlib.Path(netlist).exists() else ""
     lines = [f".include {header}", f".include {netlist}"]
-    return lines + [f".include {ROOT / 'circuits' / name}.spice" for name in ("bitcell", "column", "row_decoder", "replica")]
+    for name in ("bitcell", "column", "row_decoder", "replica") + tuple(extra):
+        if f".subckt {name} " not in text:
+            lines.append(f".include {ROOT / 'circuits' / name}.spice")
+    return lines
 
 
 def mismatch_header(header, folder):
@@ -169,11 +183,22 @@ def sweep_deck(header, netlist, vdd):
     return lines
 
 
+def probed_replica():
+    """The replica's own text with its bit line and data line brought out as ports."""
+    text = (ROOT / "circuits" / "replica.spice").read_text()
+    opening = ".subckt replica WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS"
+    if text.count(opening) != 1 or text.count(".ends replica") != 1:
+        raise MeasureError("circuits/replica.spice no longer opens and ends as the capacitance run expects")
+    text = text.replace(opening, ".subckt replica_probed WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS RBL RDL")
+    return text.replace(".ends replica", ".ends replica_probed").splitlines()
+
+
 def capacitance_deck(header, netlist, vdd):
-    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn."""
+    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn, and of the
+    replica's bit line and data line."""
     off = ["0"] * ROWS
-    lines = ["model capacitance: bit line and data line of a bit group"]
-    lines += includes(header, netlist)
+    lines = ["model capacitance: bit line and data line of a bit group and of the replica"]
+    lines += includes(header, netlist) + probed_replica()
     lines += ["VDD vdd 0 {vdd}", "",
               "* every word line, precharge and column select off",
               "* Each line hangs on 1 Gohm from a bias source, so that it floats at 100 MHz as in a read.",
@@ -184,7 +209,11 @@ def capacitance_deck(header, netlist, vdd):
     for net in ["group_bl", "group_blb", "group_dl", "group_dlb"] + [f"group_bl{c}" for c in range(1, 4)] + [
             f"group_blb{c}" for c in range(1, 4)]:
         lines.append(f"RBIAS_{net} {net} bias 1g")
-    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0"]
+    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0", "",
+              "* The replica's mux leg is always on, so both of its lines are driven with the same swing,",
+              "* which leaves none across the mux leg, and each source's current gives its own line's load.",
+              "XREPLICA 0 0 replica_trip vdd vdd vdd 0 replica_bl replica_dl replica_probed",
+              "VREPLICA_BL replica_bl bias dc 0 ac 1", "VREPLICA_DL replica_dl bias dc 0 ac 1"]
     lines += [f".nodeset v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
     lines += [f".nodeset v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
 
@@ -196,7 +225,9 @@ def capacitance_deck(header, netlist, vdd):
         for n, level in enumerate(levels):
             control += [f"alter VBIAS dc={level:.4f}", "ac lin 1 100meg 100meg",
                         f"let c_{node}_{n} = 1/(2*pi*100e6*mag(v(group_{node})))",
-                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}"]
+                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}",
+                        f"let c_r{node}_{n} = abs(imag(i(VREPLICA_{node.upper()})))/(2*pi*100e6)",
+                        f"echo model_figure c_r{node}_{n} = $&c_r{node}_{n}"]
     control += [RUN_TIME, ".endc", ".end"]
     return lines + control
 
@@ -221,18 +252,18 @@ def cell_spread_deck(header, netlist, vdd):
     return lines + [RUN_TIME, ".endc", ".end"]
 
 
-def offset_levels():
+def offset_levels(span=OFFSET_RANGE):
     """Input difference of each decision, the rising staircase on even decisions and the falling one on odd."""
-    count = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+    count = int(round(2 * span / OFFSET_STEP)) + 1
     levels = []
     for n in range(count):
-        levels += [-OFFSET_RANGE + n * OFFSET_STEP, OFFSET_RANGE - n * OFFSET_STEP]
+        levels += [-span + n * OFFSET_STEP, span - n * OFFSET_STEP]
     return levels
 
 
-def offset_staircase():
+def offset_staircase(span=OFFSET_RANGE):
     """PWL points of the latch's input difference, one level a decision, and the number of decisions."""
-    levels = offset_levels()
+    levels = offset_levels(span)
     points = []
     for n, level in enumerate(levels):
         start = n * DECISION_PERIOD
@@ -266,23 +297,26 @@ def offset_deck(header, netlist, vdd):
     return lines, steps
 
 
-def replica_ramps(vdd, slope):
-    """The replica bit line as one falling ramp a code at the model's slope, and the trim code's sources."""
-    fall = vdd / slope
+def replica_ramps(vdd, wave):
+    """The replica bit line as the model's wave once a code, and the trim code's sources."""
+    first, last = wave[0][0], wave[-1][0]
+    if last - first > TIMING_WINDOW / 2:
+        raise MeasureError(f"the model's replica bit line takes {(last - first) * 1e9:.3g} ns to fall, "
+                           "longer than the timing runs give it")
     points, trim = [], {i: [] for i in range(3)}
     for code in range(model.CODES):
         start = 1e-9 + code * TIMING_PERIOD
-        points += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
-                   f"{ns(start + 2.6e-9)} {vdd:.4f}"]
+        points += [f"{ns(start + when - first)} {level:.4f}" for when, level in wave]
+        points += [f"{ns(start + TIMING_WINDOW)} {wave[-1][1]:.4f}", f"{ns(start + TIMING_WINDOW + 0.1e-9)} {vdd:.4f}"]
         for i in range(3):
             trim[i].append((start - 0.5e-9, high((code >> i) & 1)))
     return ([f"VRBL rbl 0 pwl(0 {vdd:.4f} " + " ".join(points) + ")"]
             + [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)])
 
 
-def nominal_deck(header, netlist, vdd, slope):
+def nominal_deck(header, netlist, vdd, wave):
     """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
-    staircase, steps = offset_staircase()
+    staircase, steps = offset_staircase(NOMINAL_RANGE)
     off = ["0"] * ROWS
     lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
     lines += includes(header, netlist)
@@ -293,12 +327,13 @@ def nominal_deck(header, netlist, vdd, slope):
               "* the schematic latch beside it, whose nominal offset is the bench's own",
               "XSCHEMATIC dl dlb latch_sae schematic_out schematic_outb vdd 0 sense_latch",
               slice_instance("XSLICE", "slice_bl", "slice_blb", off, "0", "0", "dl", "dlb", "latch_sae", "slice_out"), "",
-              "* replica bit line as a ramp at the model's slope into the trip detector and sense-enable path"]
-    lines += replica_ramps(vdd, slope) + ["XTRIP rbl rbl_trip vdd 0 inverter_x1",
+              "* the model's replica bit line into the trip detector and sense-enable path"]
+    lines += replica_ramps(vdd, wave) + ["XTRIP rbl rbl_trip vdd 0 inverter_x1",
                                           "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
-    lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its load of four latches and wire",
+    lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its loads: four latches, wire and control's gates",
               "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
-              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
+              "* estimated wire load", "CWIRE_SAE sae 0 10f",
+              "XSAEL1 sae sae_n vdd 0 inverter_x1", "XVALID1 sae 0 valid_b vdd 0 nor2_x1"]
     for n in range(4):
         lines.append(f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch")
     stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * TIMING_PERIOD)
@@ -308,17 +343,17 @@ def nominal_deck(header, netlist, vdd, slope):
     return lines, steps
 
 
-def timing_spread_deck(header, netlist, vdd, slope):
-    """Trip detector and trim_delay of SAMPLES replica paths, each its own mismatch draw, at every code,
+def timing_spread_deck(header, netlist, vdd, wave):
+    """Trip detector and trim_delay of TIMING_SAMPLES replica paths, each its own mismatch draw, at every code,
     each loaded by its own SAE gate."""
     lines = ["model timing spread: trip detector and trim delay over mismatch samples"]
     lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", "", "* replica bit line as a ramp at the model's slope"] + replica_ramps(vdd, slope)
-    for n in range(SAMPLES):
+    lines += ["VDD vdd 0 {vdd}", "", "* the model's replica bit line"] + replica_ramps(vdd, wave)
+    for n in range(TIMING_SAMPLES):
         lines += [f"XTRIP{n} rbl trip{n} vdd 0 inverter_x1",
                   f"XTRIM{n} trip{n} delayed{n} trim0 trim1 trim2 vdd 0 trim_delay",
                   f"XSAEGATE{n} delayed{n} vdd vdd sae_b{n} vdd 0 nand3_x1"]
-    outputs = " ".join(f"v(delayed{n})" for n in range(SAMPLES))
+    outputs = " ".join(f"v(delayed{n})" for n in range(TIMING_SAMPLES))
     stop = 1e-9 + model.CODES * TIMING_PERIOD
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save v(rbl) {outputs}",
               f"tran 20p {ns(stop)} 0 50p", f"wrdata timing_samples.txt v(rbl) {outputs}", RUN_TIME, ".endc", ".end"]
@@ -357,57 +392,70 @@ def noise_deck(header, netlist, vdd):
     return lines
 
 
+def read_path_cell():
+    """The macro's read path: the array with trim_delay, the SAE gate and buffer and their loads as in
+    control, and the output gates, as one subcircuit, so that the benches' probe names reach it."""
+    ports = ("RA0 RA1 RA2 RA3 WLEN PRE_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 BUSY "
+             "TRIM0 TRIM1 TRIM2 VDDA VDDP VSS")
+    lines = [f".subckt read_path {ports}",
+             "XARRAY RA0 RA1 RA2 RA3 WLEN VSS PRE_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 VSS "
+             "VSS VSS VSS VSS SAE OUT0 OUT1 OUT2 OUT3 OUT_B0 OUT_B1 OUT_B2 OUT_B3 RBL_TRIP VDDA VDDP VSS array",
+             "XTRIM RBL_TRIP TRIP_DELAYED TRIM0 TRIM1 TRIM2 VDDP VSS trim_delay",
+             "* read gate with WE_L_B high, SAE buffer and its loads in control",
+             "XSAE1 TRIP_DELAYED VDDP BUSY SAE_B VDDP VSS nand3_x1", "XSAE2 SAE_B SAE VDDP VSS inverter_x4",
+             "* estimated wire load", "CWIRE_SAE SAE VSS 10f",
+             "XSAEL1 SAE SAE_N VDDP VSS inverter_x1", "XVALID1 SAE VSS VALID_B VDDP VSS nor2_x1",
+             "* output gates, the next stage of each latch"]
+    lines += [f"XOUTGATE{i} OUT{i} VDDP OUT_GATE{i} VDDP VSS nand2_x1" for i in range(4)]
+    return lines + [".ends read_path"]
+
+
 def read_path_deck(header, netlist, vdd):
-    """Replica, trim_delay, SAE gate and one bit group with its decoder, one read at each code."""
-    word_lines = [f"wl{r}" for r in range(ROWS)]
-    lines = ["model read path: every trim code read in transistors"]
-    lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", ""] + word_line_load() + [""]
+    """The array with the macro's sense timing, one read of column 0 at each code."""
+    lines = ["model read path: every trim code read on the array in transistors"]
+    lines += includes(header, netlist, ["array"]) + read_path_cell()
+    lines += ["VDD vdd 0 {vdd}", ""]
 
     wlen, pre, busy, rows, trim = [], [], [], {i: [] for i in range(4)}, {i: [] for i in range(3)}
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         row = READ_ROWS[code % 2]
         pre += [(start - 0.4e-9, high(True)), (start + WORD_LINE_TIME + 0.3e-9, high(False))]
-        wlen += [(start, high(False)), (start + WORD_LINE_TIME, high(True))]
-        busy += [(start, high(False)), (start + WORD_LINE_TIME + 0.2e-9, high(True))]
+        wlen += [(start, high(True)), (start + WORD_LINE_TIME, high(False))]
+        busy += [(start, high(True)), (start + WORD_LINE_TIME + 0.2e-9, high(False))]
         for i in range(4):
             rows[i].append((start - 2e-9, high((row >> i) & 1)))
         for i in range(3):
             trim[i].append((start - 2e-9, high((code >> i) & 1)))
 
-    lines += ["* cycle nets through inverters, as control drives them",
-              f"VWLENIN wlen_in 0 {pwl(wlen, high(True))}", "XWLEN wlen_in wlen vdd 0 inverter_x4",
-              f"VPREIN pre_in 0 {pwl(pre, high(False))}", "XPRE1 pre_in pre_n vdd 0 inverter_x4",
-              "XPRE2 pre_n pre_b vdd 0 inverter_x16",
-              f"VBUSYIN busy_in 0 {pwl(busy, high(True))}", "XBUSY busy_in busy vdd 0 inverter_x1", ""]
-    for i in range(4):
-        lines.append(f"VRA{i} ra{i} 0 {pwl(rows[i], high(False))}")
-    for i in range(3):
-        lines.append(f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}")
-    lines += ["", "* decoder and the bit group, the slice's column selected",
-              f"XDECODER ra0 ra1 ra2 ra3 wlen 0 {' '.join(word_lines)} vdd 0 row_decoder",
-              slice_instance("XSLICE", "bl0", "blb0", word_lines, "pre_b", "vdd", "dl", "dlb", "sae", "out")]
-    for c in range(1, 4):
-        lines.append(column_instance(f"XCOLUMN{c}", f"bl{c}", f"blb{c}", word_lines, "pre_b", "dl", "dlb"))
-    lines += ["* the other twelve columns on the rows read, and on PRE_B"]
-    lines += [f"XLOAD{r} wl{r} vdd vdd vdd 0 word_line_load" for r in READ_ROWS]
-    lines += [f"XPRELOAD{c} prebl{c} preblb{c} pre_b vdd precharge" for c in range(4, 16)]
-    lines += ["", "* sense timing as in the macro",
-              "XREPLICA wlen 0 rbl_trip pre_b vdd vdd 0 replica",
-              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay",
-              "XSAEGATE trip_delayed vdd busy sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
-              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
-    lines += [f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch" for n in range(1, 4)]
-    lines += ["XQN out vdd q_n vdd 0 nand2_x1", "XQ q_n q vdd 0 inverter_x4", "XQLOAD q q_load vdd 0 inverter_x4", ""]
+    # every net reaches the array through two inverters from its source, PRE_B through the x16 driver
+    waves = {"wlen": pwl(wlen, "0"), "pre_b": pwl(pre, "0"), "busy": pwl(busy, "0")}
+    waves.update({f"ra{i}": pwl(rows[i], "0") for i in range(4)})
+    waves.update({"sel0": high(True), "sel_b0": "0"})
+    waves.update({f"sel{i}": "0" for i in range(1, 4)})
+    waves.update({f"sel_b{i}": high(True) for i in range(1, 4)})
+    lines += ["* control nets through two inverter stages, as control drives them"]
+    for name, wave in waves.items():
+        second = {"pre_b": "inverter_x16", "busy": "inverter_x1"}.get(name, "inverter_x4")
+        lines += [f"VSOURCE_{name} source_{name} 0 {wave}",
+                  f"XDRIVE1_{name} source_{name} drive_{name} vdd 0 inverter_x1",
+                  f"XDRIVE2_{name} drive_{name} {name} vdd 0 {second}"]
+    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}" for i in range(3)]
+    lines += ["", "XDUT ra0 ra1 ra2 ra3 wlen pre_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 busy "
+              "trim0 trim1 trim2 vdd vdd 0 read_path", ""]
     lines += ["* checkerboard preset, cell (row, column) holds (row + column) mod 2 on its BL side"]
-    lines += [f".ic v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
-    lines += [f".ic v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
+    lines += cell_presets(patterns.checkerboard_word, f"{vdd:g}")
     stop = READ_START + model.CODES * READ_PERIOD
-    probes = ("v(wlen) v(wl5) v(wl6) v(xreplica.rbl) v(rbl_trip) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q)")
+    probes = " ".join(read_path_probes())
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
               f"tran 20p {ns(stop)} 0 50p", f"wrdata read_path.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines
+
+
+def read_path_probes():
+    return ([nodes.word_line(row) for row in READ_ROWS]
+            + [nodes.replica("rbl"), nodes.macro("rbl_trip"), nodes.macro("sae"), nodes.bit_line(0),
+               nodes.bit_line_bar(0), nodes.data_line(0), nodes.data_line_bar(0), nodes.macro("out0")])
 
 
 def cell_parameters(folder, vdd):
@@ -508,9 +556,10 @@ def nominal_figures(folder, vdd, steps):
     trips, delays = [], []
     for code in range(model.CODES):
         start = 1e-9 + code * TIMING_PERIOD
-        ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
-        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, start + 2.5e-9)
-        sae = first_crossing(time, table["v(sae)"], half, True, start, start + 2.5e-9)
+        stop = start + TIMING_WINDOW
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, stop)
+        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, stop)
+        sae = first_crossing(time, table["v(sae)"], half, True, start, stop)
         if any(math.isnan(x) for x in (ramp, trip, sae)):
             raise MeasureError(f"code {code}: the trip detector or SAE does not switch in its window")
         trips.append(trip - ramp)
@@ -525,10 +574,11 @@ def timing_spread(folder, vdd):
     sigmas = []
     for code in range(model.CODES):
         start = 1e-9 + code * TIMING_PERIOD
-        ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
+        stop = start + TIMING_WINDOW
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, stop)
         delays = []
-        for n in range(SAMPLES):
-            out = first_crossing(time, table[f"v(delayed{n})"], half, True, start, start + 2.5e-9)
+        for n in range(TIMING_SAMPLES):
+            out = first_crossing(time, table[f"v(delayed{n})"], half, True, start, stop)
             if math.isnan(ramp) or math.isnan(out):
                 raise MeasureError(f"timing sample {n}, code {code}: trim_delay's output does not rise in its window")
             delays.append(out - ramp)
@@ -551,33 +601,35 @@ def noise_figures(folder, log, vdd):
 
 
 def read_path_figures(folder, vdd):
-    table = load(folder / "read_path.txt")
+    table = load(folder / "read_path.txt", required=["time"] + read_path_probes())
     time = table["time"]
     half = vdd / 2
+    bit_line, bit_line_bar = table[nodes.bit_line(0)], table[nodes.bit_line_bar(0)]
+    data_line, data_line_bar = table[nodes.data_line(0)], table[nodes.data_line_bar(0)]
     rows = []
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         stop = start + WORD_LINE_TIME
         row = READ_ROWS[code % 2]
         what = f"read path, code {code}"
-        word_line = first_crossing(time, table[f"v(wl{row})"], half, True, start, stop)
-        replica = first_crossing(time, table["v(xreplica.rbl)"], half, False, start, stop)
-        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, stop)
-        sae = first_crossing(time, table["v(sae)"], half, True, start, stop)
+        word_line = first_crossing(time, table[nodes.word_line(row)], half, True, start, stop)
+        replica = first_crossing(time, table[nodes.replica("rbl")], half, False, start, stop)
+        trip = first_crossing(time, table[nodes.macro("rbl_trip")], half, True, start, stop)
+        sae = first_crossing(time, table[nodes.macro("sae")], half, True, start, stop)
         if any(math.isnan(x) for x in (word_line, replica, trip, sae)):
             raise MeasureError(f"{what}: the word line, replica, trip or SAE does not switch in its window")
 
         def difference(positive, negative, when):
-            return abs(value_at(time, table[positive], when) - value_at(time, table[negative], when))
+            return abs(value_at(time, positive, when) - value_at(time, negative, when))
 
-        # cell (row, 0) holds row mod 2 on its BL side, so Q follows the row read
+        # cell (row, 0) holds row mod 2 on its BL side, so the latch's OUT follows the row read
         expected = row % 2
-        got = int(value_at(time, table["v(q)"], start + READ_PERIOD - 0.5e-9) > half)
+        got = int(value_at(time, table[nodes.macro("out0")], start + READ_PERIOD - 0.5e-9) > half)
         rows.append({"code": code, "replica_half_ns": (replica - word_line) * 1e9,
                      "replica_trip_ns": (trip - word_line) * 1e9, "sae_ns": (sae - word_line) * 1e9,
-                     "trip_split_mv": difference("v(blb0)", "v(bl0)", trip) * 1e3,
-                     "bit_line_split_mv": difference("v(blb0)", "v(bl0)", sae) * 1e3,
-                     "data_line_split_mv": difference("v(dlb)", "v(dl)", sae) * 1e3,
+                     "trip_split_mv": difference(bit_line_bar, bit_line, trip) * 1e3,
+                     "bit_line_split_mv": difference(bit_line_bar, bit_line, sae) * 1e3,
+                     "data_line_split_mv": difference(data_line_bar, data_line, sae) * 1e3,
                      "read_correct": int(got == expected)})
     return rows
 
@@ -598,10 +650,11 @@ def main():
         run(folder, "sweeps", sweep_deck(header, netlist, vdd))
         cell_current, mux = cell_parameters(folder, vdd)
         log = run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
-        names = [f"c_{node}_{n}" for node in ("bl", "dl") for n in range(len(CAPACITANCE_LEVELS))]
+        names = [f"c_{node}_{n}" for node in ("bl", "dl", "rbl", "rdl") for n in range(len(CAPACITANCE_LEVELS))]
         found = figures(log, names, "capacitance run")
-        bit_line = float(np.mean([found[name] for name in names if name.startswith("c_bl")]))
-        data_line = float(np.mean([found[name] for name in names if name.startswith("c_dl")]))
+        bit_line, data_line, replica_bit_line, replica_data_line = (
+            float(np.mean([found[f"c_{node}_{n}"] for n in range(len(CAPACITANCE_LEVELS))]))
+            for node in ("bl", "dl", "rbl", "rdl"))
         noise_log = run(folder, "noise", noise_deck(header, netlist, vdd))
         noise, band_edge = noise_figures(folder, noise_log, vdd)
 
@@ -613,20 +666,21 @@ def main():
         run(folder, "offset", lines)
         offset_mean, offset_sigma, hysteresis, _ = latch_spread(folder, vdd, steps)
 
-        # the replica's slope at VDD/2 sets the ramp of the trip detector's block runs
+        # the model's replica bit line drives the trip detector's block runs
         parameters = {"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
                       "cell_current_spread": spread, "word_line_rise": rise,
                       "replica_word_line_rise": replica_rise, "replica_word_line_lag": replica_lag,
                       "mux_conductance": mux, "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
-                      "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
+                      "replica_bit_line_capacitance": replica_bit_line,
+                      "replica_data_line_capacitance": replica_data_line, "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
                       "timing_sigma": [0.0] * model.CODES, "latch_offset_mean": offset_mean,
                       "latch_offset_sigma": offset_sigma, "latch_hysteresis": hysteresis,
                       "latch_noise_estimate_rms": noise}
-        slope = model.replica_slope(model.Corner(parameters))
-        lines, steps = nominal_deck(header, netlist, vdd, slope)
+        wave = model.replica_wave(model.Corner(parameters))
+        lines, steps = nominal_deck(header, netlist, vdd, wave)
         run(folder, "nominal", lines)
         drawn_offset, schematic_offset, trips, delays = nominal_figures(folder, vdd, steps)
-        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, slope))
+        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, wave))
         timing_sigma = timing_spread(folder, vdd)
 
         parameters.update({"trip_delay": float(np.mean(trips)), "sae_delay": delays, "timing_sigma": timing_sigma,
@@ -660,6 +714,8 @@ def main():
         print(f"replica_word_line_lag_ps = {replica_lag * 1e12:.6g}")
         print(f"bit_line_ff = {bit_line * 1e15:.6g}")
         print(f"data_line_ff = {data_line * 1e15:.6g}")
+        print(f"replica_bit_line_ff = {replica_bit_line * 1e15:.6g}")
+        print(f"replica_data_line_ff = {replica_data_line * 1e15:.6g}")
         print(f"cell_current_ua = {cell_current['amps'][-1][-1] * 1e6:.6g}")
         print(f"cell_current_sigma_vdd_pct = {spread['relative'][-1][-1] * 100:.6g}")
         print(f"cell_current_sigma_max_pct = {max(max(row) for row in spread['relative']) * 100:.6g}")

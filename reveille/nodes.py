@@ -46,3 +46,11 @@ def cell_node(column, row, side="q"):
 def macro(net):
     """A net of the macro's top level, such as wlen, sae, rbl_trip, pre_b, vddp or hold."""
     return f"v({MACRO}.{net})"
+
+
+def data_line(bit):
+    return _inner(f"dl{bit}")
+
+
+def data_line_bar(bit):
+    return _inner(f"dlb{bit}")

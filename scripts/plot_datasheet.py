@@ -233,22 +233,22 @@ def plot_trim(spec, model, png):
         log = folder / corner / "command.log"
         figures = read_figures(log)
         rows[corner] = [[figure(figures, f"{name}_c{code}{unit}", log) for code in codes]
-                        for name, unit in [("split_model", "_mv"), ("split_transistor", "_mv"), ("failure_log10", "")]]
+                        for name, unit in [("split_model", "_mv"), ("split_transistor", "_mv"), ("margin_sigma", "")]]
 
-    figure_handle, (split_axis, failure_axis) = plt.subplots(1, 2, figsize=SIZE, sharex=True)
+    figure_handle, (split_axis, margin_axis) = plt.subplots(1, 2, figsize=SIZE, sharex=True)
     corner_lines = []
     for number, corner in enumerate(corners):
-        model_mv, transistor_mv, failure = rows[corner]
+        model_mv, transistor_mv, margin = rows[corner]
         colour = f"C{number}"
         corner_lines += split_axis.plot(codes, model_mv, color=colour, linewidth=1, label=corner)
         split_axis.plot(codes, transistor_mv, "o", color=colour, markersize=3, markerfacecolor="none")
-        failure_axis.plot(codes, failure, "-o", color=colour, linewidth=1, markersize=2.5)
+        margin_axis.plot(codes, margin, "-o", color=colour, linewidth=1, markersize=2.5)
 
     key_lines = split_axis.plot([], [], "k-", linewidth=1, label="model")
     key_lines += split_axis.plot([], [], "ko", markersize=3, markerfacecolor="none", label="transistors")
     split_axis.set_ylabel("bit-line split at SAE (mV)")
-    failure_axis.set_ylabel("log10 read-failure probability")
-    for axis in (split_axis, failure_axis):
+    margin_axis.set_ylabel("die margin at 3 sigma (latch offset sigmas)")
+    for axis in (split_axis, margin_axis):
         axis.set_xlabel("trim code")
         axis.set_xticks(codes)
         axis.grid(True, alpha=0.3)

@@ -48,6 +48,19 @@ class SplitTest(unittest.TestCase):
         for early, later in zip(model.sense_times(base), model.sense_times(late)):
             self.assertAlmostEqual(later - early, 1e-11, delta=0.1e-12)
 
+    def test_replica_on_its_own_load(self):
+        # the replica's 40 fF of bit line takes twice the 45 ps, and its wave passes VDD/2 then
+        heavy = model.Corner(known(replica_bit_line_capacitance=4e-14))
+        self.assertAlmostEqual(model.replica_half_time(heavy), 90e-12, delta=0.5e-12)
+        wave = model.replica_wave(heavy)
+        half = np.interp(0.9, [v for _, v in reversed(wave)], [w for w, _ in reversed(wave)])
+        self.assertAlmostEqual(half, 90e-12, delta=1e-12)
+        self.assertLess(wave[-1][1], 0.09)
+        # a slower replica only delays SAE, as 45 ps more of trim delay would
+        later = model.Corner(known(sae_delay=[d + 45e-12 for d in known()["sae_delay"]]))
+        for (heavy_split, _), (later_split, _) in zip(model.splits(heavy), model.splits(later)):
+            self.assertAlmostEqual(heavy_split, later_split, delta=1e-3)
+
     def test_mux_moves_charge_without_losing_it(self):
         corner = model.Corner(with_mux())
         times = model.sense_times(corner)
@@ -249,6 +262,7 @@ class ParameterTest(unittest.TestCase):
 
     def test_missing_parameters(self):
         for name in ["vdd", "cell_current", "cell_current_spread", "word_line_rise", "replica_word_line_rise",
+                     "replica_bit_line_capacitance", "replica_data_line_capacitance",
                      "replica_word_line_lag", "latch_offset_sigma", "latch_hysteresis",
                      "latch_noise_estimate_rms", "sae_delay", "timing_sigma"]:
             with self.subTest(name=name):
@@ -273,7 +287,7 @@ class ParameterTest(unittest.TestCase):
 
     def test_bad_spread_tables(self):
         self.broken(lambda p: p.update(cell_current_spread=0.05))
-        self.broken(lambda p: p["cell_current_spread"].update(relative=[[0.05, 0.05], [0.05, 0.8]]))
+        self.broken(lambda p: p["cell_current_spread"].update(relative=[[0.05, 0.05], [0.05, 1.2]]))
         self.broken(lambda p: p["cell_current_spread"].update(relative=[[0.05, 0.05], [0.05, -0.01]]))
         self.broken(lambda p: p["cell_current_spread"].update(relative=[[0.05, 0.05]]))
         self.broken(lambda p: p["cell_current_spread"].update(relative=[[0.05, 0.05], [0.05, math.nan]]))

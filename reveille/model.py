@@ -175,16 +175,6 @@ class Corner:
         return [check(f"{name} of code {c}", v) for c, v in enumerate(values)]
 
 
-def interpolate(points, values, x):
-    if x <= points[0]:
-        return values[0]
-    if x >= points[-1]:
-        return values[-1]
-    i = bisect.bisect_right(points, x)
-    share = (x - points[i - 1]) / (points[i] - points[i - 1])
-    return values[i - 1] + share * (values[i] - values[i - 1])
-
-
 def on_grid(bit_voltages, word_voltages, rows, bit_line, word_line):
     """Bilinear reading of a table at one word-line level and an array of bit-line levels."""
     i = min(max(bisect.bisect_right(word_voltages, word_line), 1), len(word_voltages) - 1)

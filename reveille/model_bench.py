@@ -20,12 +20,13 @@ ROWS = 16
 REPLICA_CELLS = 4
 # mismatch samples of the cell and of the latch, each its own instance so that each draws its own devices
 SAMPLES = 40
-# The latch leans towards its last decision, so the input difference runs as two staircases
-# taken in turn, one rising from -OFFSET_RANGE and one falling from OFFSET_RANGE. Each level of
-# one is then decided after a level of the other, and the two crossings straddle the offset by
-# the hysteresis.
+# The latch leans towards its last decision, so the input difference runs as two rising
+# staircases taken in turn, the upper one OFFSET_GAP above the lower. OFFSET_GAP exceeds any
+# latch's hysteresis, so near the lower one's crossing the decision before each level is a 1 and
+# near the upper one's it is a 0, and the two crossings straddle the offset by the hysteresis.
 OFFSET_RANGE = 0.16
 OFFSET_STEP = 0.010
+OFFSET_GAP = 0.08
 # the nominal latches, drawn and schematic, sit near 0, so their staircases span less
 NOMINAL_RANGE = 0.06
 DECISION_PERIOD = 2e-9
@@ -253,11 +254,13 @@ def cell_spread_deck(header, netlist, vdd):
 
 
 def offset_levels(span=OFFSET_RANGE):
-    """Input difference of each decision, the rising staircase on even decisions and the falling one on odd."""
-    count = int(round(2 * span / OFFSET_STEP)) + 1
+    """Input difference of each decision, the lower staircase on even decisions and the upper one on
+    odd, each crossing the whole span."""
+    count = int(round((2 * span + OFFSET_GAP) / OFFSET_STEP)) + 1
     levels = []
     for n in range(count):
-        levels += [-span + n * OFFSET_STEP, span - n * OFFSET_STEP]
+        lower = -span - OFFSET_GAP + n * OFFSET_STEP
+        levels += [lower, lower + OFFSET_GAP]
     return levels
 
 
@@ -525,13 +528,17 @@ def crossing(levels, states, what):
 
 
 def offset(levels, states, what):
-    """(offset, hysteresis) from the interleaved staircases.
+    """(offset, hysteresis) from the two staircases.
 
-    The rising staircase's levels are decided after the falling one's, which read high, so it crosses
-    half the hysteresis below the offset, and the falling one as far above."""
-    rising = crossing(levels[0::2], states[0::2], f"{what} on the rising staircase")
-    falling = crossing(levels[1::2], states[1::2], f"{what} on the falling staircase")
-    return (rising + falling) / 2, falling - rising
+    The lower staircase's levels near its crossing are decided after the upper one's, which read 1,
+    so it crosses half the hysteresis below the offset, and the upper one as far above."""
+    lower = crossing(levels[0::2], states[0::2], f"{what} on the lower staircase")
+    upper = crossing(levels[1::2], states[1::2], f"{what} on the upper staircase")
+    # a hysteresis that reaches the gap between the staircases would read as the gap itself
+    if upper - lower > OFFSET_GAP - 1.5 * OFFSET_STEP:
+        raise MeasureError(f"{what} leans by {(upper - lower) * 1e3:.0f} mV, too near the "
+                           f"{OFFSET_GAP * 1e3:.0f} mV between the staircases to measure")
+    return (lower + upper) / 2, upper - lower
 
 
 def latch_spread(folder, vdd, steps):

@@ -27,6 +27,8 @@ SAMPLES = 40
 OFFSET_RANGE = 0.16
 OFFSET_STEP = 0.010
 OFFSET_GAP = 0.08
+# a staircase may turn back and forth over this many steps before its decisions count as garbled
+CROSSING_BAND = 4
 # the nominal latches, drawn and schematic, sit near 0, so their staircases span less
 NOMINAL_RANGE = 0.06
 DECISION_PERIOD = 2e-9
@@ -519,12 +521,19 @@ def decisions(time, diff, output, vdd, steps):
 
 
 def crossing(levels, states, what):
-    """The input difference where the decision changes, which must change once over one staircase."""
+    """The input difference where a staircase's decisions turn from 0 to 1.
+
+    Near its threshold a latch that leans on its last decision can decide either way for a step or
+    two, so the crossing is the first level plus a step for each 0, less half a step. That is the
+    change of a clean staircase and the middle of a noisy band."""
+    if states[0] or not states[-1]:
+        raise MeasureError(f"{what} does not turn from 0 to 1 over a staircase")
     changes = [n for n in range(1, len(states)) if states[n] != states[n - 1]]
-    if len(changes) != 1:
-        raise MeasureError(f"{what} changes its decision {len(changes)} times over a staircase, once expected")
-    n = changes[0]
-    return (levels[n - 1] + levels[n]) / 2
+    if changes[-1] - changes[0] > CROSSING_BAND:
+        raise MeasureError(f"{what} changes its decision over {changes[-1] - changes[0] + 1} levels, "
+                           f"more than {CROSSING_BAND + 1}")
+    step = levels[1] - levels[0]
+    return levels[0] + (states.count(False) - 0.5) * step
 
 
 def offset(levels, states, what):

@@ -29,6 +29,20 @@ class OffsetTest(unittest.TestCase):
         states = leaning_latch(levels, 0.0, 0.026)
         self.assertAlmostEqual(model_bench.crossing(levels, states, "latch"), 0.013, delta=0.0051)
 
+    def test_noisy_band_reads_its_middle(self):
+        levels = [n * 0.01 for n in range(10)]
+        states = [False, False, False, True, False, True, True, True, True, True]
+        self.assertAlmostEqual(model_bench.crossing(levels, states, "latch"), 0.035, places=9)
+        states = [False, False, False, False, True, True, True, True, True, True]
+        self.assertAlmostEqual(model_bench.crossing(levels, states, "latch"), 0.035, places=9)
+
+    def test_garbled_staircases(self):
+        levels = [n * 0.01 for n in range(10)]
+        for states in [[False] * 10, [True] * 10, [False, True] + [False] * 5 + [True] * 3,
+                       [True] + [False] * 4 + [True] * 5]:
+            with self.subTest(states=states), self.assertRaises(MeasureError):
+                model_bench.crossing(levels, states, "latch")
+
     def test_latch_that_never_decides_once(self):
         levels = model_bench.offset_levels()
         for states in [[False] * len(levels), leaning_latch(levels, 0.0, 2 * model_bench.OFFSET_GAP)]:

@@ -264,9 +264,11 @@ for the deeper array of later work, where it will decide reads.
 
 The model checks the procedure for a die whose latch offset lies at 6 sigma. ``make trim-guard``
 runs the model bench at 1.62 V and 85 C for each process and at the process's specification
-corner (run on commit 6605d82), trims the die at the first and reads it at the second. The guard step is the data-line
-split that the guard code adds at the trim condition, and the loss is the split that the die's
-smallest passing code loses from the trim condition to the corner, a negative loss being a gain.
+corner, trims the die at the first and reads it at the second. The table below was made on
+commit 6605d82, with the model and bench of that commit, and ``make trim-guard`` has not been
+run again since the model moved to die level. The guard step is the data-line split that the
+guard code adds at the trim condition, and the loss is the split that the die's smallest passing
+code loses from the trim condition to the corner, a negative loss being a gain.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +286,6 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - Needed at corner (mV)
      - Split at corner (mV)
      - Margin (mV)
-     - log10 failure
    * - tt
      - tt_085C_1v62
      - tt_027C_1v80
@@ -298,7 +299,6 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - 200
      - 1523
      - 1322
-     - -85
    * - ss
      - ss_085C_1v62
      - ss_n40C_1v62
@@ -312,7 +312,6 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - 202
      - 1424
      - 1222
-     - -42
    * - ff
      - ff_085C_1v62
      - ff_085C_1v98
@@ -326,7 +325,6 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - 182
      - 1682
      - 1500
-     - -136
    * - sf
      - sf_085C_1v62
      - sf_085C_1v62
@@ -340,7 +338,6 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - 179
      - 1416
      - 1237
-     - -78
    * - fs
      - fs_085C_1v62
      - fs_n40C_1v62
@@ -354,23 +351,22 @@ smallest passing code loses from the trim condition to the corner, a negative lo
      - 184
      - 1270
      - 1085
-     - -48
+
 
 At every process the trim condition gives the least split of the two, so the guard step of
-14 to 34 mV (6.2 to 12.5 ps) stands above a loss that is zero or negative. A die with its offset at 6 sigma
-reads at its shipped code at every corner with at least 1085 mV of data-line split to
-spare. The model puts the probability that one read fails at 1e-42 or less at the shipped
-code, a figure set by the far tail of the cell-current spread. It means only that no read failure
-is expected from the offset, the noise and the current spread modelled here, and it says nothing
-of defects, which the self-test is for.
+14 to 34 mV (6.2 to 12.5 ps) stands above a loss that is zero or negative. A die with its offset
+at 6 sigma reads at its shipped code at every corner with at least 1085 mV of data-line split to
+spare. The die-level figures of the model at the shipped code are in the section Read model.
 
 Read model
 ----------
 
-``reveille/model.py`` predicts, for each trim code at a corner, the bit-line split at SAE and the
-probability that a read fails. Its parameters come from block runs that the ``model`` bench makes
-at the same corner, and the same bench reads every code on the read path in transistors to check
-it. The parameters are named as below.
+``reveille/model.py`` predicts, for each trim code at a corner, the bit-line and data-line split
+at SAE of a nominal cell, and the same split for the weakest cell of a die at the die's yield
+sigma, with the split the die's worst latch needs and the die's chance of failing a read. Its
+parameters come from block runs that the ``model`` bench makes at the same corner, and the same
+bench reads every code on the array in transistors to check it. The parameters are named as
+below.
 
 .. list-table::
    :header-rows: 1
@@ -381,56 +377,292 @@ it. The parameters are named as below.
    * - ``cell_current``
      - Read current I(V_BL, V_WL) of an open cell of the array on bench-held bit lines, swept over
        the bit-line voltage from 0 V to VDD at 13 word-line levels
+   * - ``cell_current_spread``
+     - Relative spread sigma_I(V_BL, V_WL) of the read current over 40 mismatch samples of the
+       cell, at 7 bit-line levels from VDD/10 to VDD and 4 word-line levels from 5/8 VDD to VDD,
+       the side that holds 1 on a bit line held at VDD
    * - ``word_line_rise``
      - Rise of the word line from the row decoder into the cells of 16 columns, the 20 % to 80 %
        time over 0.6
-   * - ``cell_current_sigma``
-     - Relative spread of the read current at VDD over 40 mismatch samples of the cell
+   * - ``replica_word_line_rise``, ``replica_word_line_lag``
+     - Rise of the replica's word line from the same WLEN, and its lag behind the row's at VDD/2
    * - ``bit_line_capacitance``, ``data_line_capacitance``
      - Small-signal capacitance of BL and DL of a bit group as in the macro, the slice from its
        extracted layout and three schematic columns, averaged over four bias levels from VDD to
        VDD/4
+   * - ``replica_bit_line_capacitance``, ``replica_data_line_capacitance``
+     - The same for the replica's RBL and its dummy data line, both driven with one swing so that
+       the mux leg between them carries none
    * - ``mux_conductance``
      - Conductance of the selected mux leg against the bit-line voltage
    * - ``trip_delay``, ``sae_delay``
      - The replica's trip detector, trim_delay at every code and the SAE gate and buffer with
-       four latches of load, driven by a ramp at the replica bit line's slope
-   * - ``latch_offset_mean``, ``latch_offset_sigma``
-     - Input offset of 40 mismatch samples of the sense latch, and the offset of the drawn latch
-       against the schematic's
-   * - ``latch_noise_rms``
+       four latches, wire and control's gates of load, driven by the model's own replica bit line
+   * - ``timing_sigma``
+     - Spread of the trip detector and trim_delay at every code over 20 mismatch samples, each
+       loaded by its own SAE gate and driven by the model's replica bit line
+   * - ``latch_offset_mean``, ``latch_offset_sigma``, ``latch_hysteresis``
+     - Input offset and hysteresis of 40 mismatch samples of the sense latch, and the offset of
+       the drawn latch against the schematic's, from two staircases of input difference 80 mV
+       apart taken in turn (see below)
+   * - ``latch_noise_estimate_rms``
      - ``.noise`` of the latch with SAE high and its pair held at its balance point, integrated over
        the band of its integrating nodes. ngspice has no periodic noise analysis, so this figure
-       is an estimate.
+       is an estimate, and the model names it so.
+
+Split of one cell
+~~~~~~~~~~~~~~~~~
 
 The bit line and the data line behind the selected mux leg follow
 
 .. math::
 
-   C_{BL} \frac{dV_{BL}}{dt} = -I(V_{BL}, V_{WL}(t)) - g(V_{BL}) (V_{BL} - V_{DL}), \qquad
+   C_{BL} \frac{dV_{BL}}{dt} = -I(V_{BL}, V_{WL}(t))\,\bigl(1 + x\,\sigma_I(V_{BL}, V_{WL}(t))\bigr)
+   - g(V_{BL}) (V_{BL} - V_{DL}), \qquad
    C_{DL} \frac{dV_{DL}}{dt} = g(V_{BL}) (V_{BL} - V_{DL})
 
 from VDD, with the word line a linear ramp through VDD/2 at t = 0 and the cell current zero once
-the bit line reaches 0 V. The current is read from its table, because a constant current would
-predict 2.2 V at ss and code 1 where the transistors give 1.5 V. The replica bit line follows the
-same equations with four cells on the same column load, and SAE fires at
+the bit line reaches 0 V. A cell whose current lies x sigma from nominal moves by the spread of
+each bias point that the read passes through, not by the spread at VDD alone: at ss_n40C_1v62
+sigma_I is 6.0 % with both lines at VDD and 28 % with the word line at 5/8 VDD. Below 5/8 VDD the
+model takes the spread of that level. The replica bit line follows the same equations with four
+cells, whose summed current spreads by sigma_I / 2, on its own line loads and its own word line,
+and SAE fires at
 
 .. math::
 
    t_{SAE} = t_{RBL} + t_{trip} + t_{SAE}(code)
 
-where t_RBL is the replica bit line's fall to VDD/2. The split at the latch is the data-line
-split V_DD - V_DL at t_SAE, which lags the bit-line split through the mux leg. A read fails when
-that split, with the cell's current drawn from its spread, falls below the latch's offset plus
-its noise. With s(x) the data-line split of a cell whose current lies x sigma from nominal,
+where t_RBL is the replica bit line's fall to VDD/2. The replica path's spread sigma_SAE(code) is
+the root sum of squares of the replica cells' share, the change of t_RBL for a draw of one sigma,
+and ``timing_sigma`` of that code. The split at the latch is the data-line split V_DD - V_DL at
+t_SAE.
+
+The die
+~~~~~~~
+
+A die holds four latches, each reading 64 cells. Each cell is read as a 0 through one half and as
+a 1 through the other, and a latch's offset helps one polarity and hurts the other, so a die has
+512 half-cells, each with its own draw, read by four latches whose offsets stay fixed for the
+die's life. The replica path is one draw a die and moves SAE for every read.
+
+At the die's yield sigma Y = 3, which one die in 741 falls short of, the model prints per code:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - Weakest cell's split
+     - Data-line split of the half-cell at the draw x_w reached by the weakest of 512 on one die
+       in 741, 1 - (1 - Phi(x_w))^512 = Q(3), so x_w = -4.55, with SAE 3 sigma_SAE early
+   * - Split the latch needs
+     - The offset v that the worst of the four latches passes on one die in 741, either polarity,
+       1 - (1 - Q((v - mu)/sigma) - Q((v + mu)/sigma))^4 = Q(3), plus an allowance a of 8.22
+       sigma_n, which covers 1e16 reads of the noise estimate, and half the hysteresis
+   * - Margin in sigma
+     - The difference of the two over the latch's offset sigma
+   * - Die failure, fitted
+     - The chance that a die fails a read with every draw within 6 sigma, where the fitted
+       distributions hold
+   * - Die failure, bound
+     - The fitted figure plus the chance that any of the die's 517 draws lies beyond 6 sigma,
+       1 - (1 - 2 Q(6))^517 = 1.02e-6
+
+With s(w, z) the data-line split of a half-cell at draw w when SAE lies z sigma_SAE from
+nominal, h_64 the density of the weakest of 64 draws and Q_6(u) = max(Q(u) - Q(6), 0), the
+fitted figure is
 
 .. math::
 
-   P_{fail} = \int \varphi(x)\, Q\left(\frac{s(x) - |\mu_{os}|}{\sqrt{\sigma_{os}^2 + \sigma_n^2}}\right) dx
+   P_{die} = \int_{-6}^{6} \varphi(z) \left[1 - \left(1 - P_{latch}(z)\right)^4\right] dz, \qquad
+   P_{latch}(z) = \int_{-6}^{6} h_{64}(w) \left[Q_6\!\left(\frac{s(w,z) - a - \mu}{\sigma}\right)
+   + Q_6\!\left(\frac{s(w,z) - a + \mu}{\sigma}\right)\right] dw
 
-integrated on a grid of x that reaches the draw at which the cell has no current left. A die
-whose latch offset lies at 6 sigma needs a data-line split of at least
-|mu_os| + 6 sqrt(sigma_os^2 + sigma_n^2).
+where the two polarities add, which is exact while no offset can fail both. No figure is read
+from a Gaussian tail beyond 6 sigma: there the model gives only the bound.
+
+Latch offset
+~~~~~~~~~~~~
+
+The latch leans towards the word it last read. At ff_085C_1v98 a nominal latch repeats its last
+decision for any input within 13 mV of zero, and at ss_n40C_1v62 the lean is within the 10 mV
+step of the bench. The offset bench first swept one rising staircase, so every decision near a
+sample's offset followed decisions of 0, and each sample read half its hysteresis high. That is
+what gave the 40 samples a mean offset of 5.6 to 19.6 mV at the five corners, 1.1 to 4.6
+standard errors from zero. It came from the bench and is removed. The bench now takes two rising
+staircases in turn, the upper one 80 mV above the lower, so that near the lower one's crossing
+each level follows a decision of 1 and near the upper one's a decision of 0. A sample's offset is
+the mean of its two crossings and its hysteresis their difference, and the model adds half the
+mean hysteresis to the split a read needs, since a read may follow one of the other value. The
+failure note "Latch offset measured on one staircase" holds the runs.
+
+Check against the array
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's read path is the ``array`` subcircuit, with trim_delay, the SAE gate and buffer and
+their loads as in control, and an output gate on each latch, every control net driven through two
+inverters. It reads rows 5 and 6 of column 0 by turns, one read at each code, with the array
+preset to the checkerboard. Today the array runs from its schematic with the four slices from
+their extracted layout. Once the array's layout is listed in ``signoff/reveille.toml`` its
+extraction replaces the schematic, since the bench includes a block's schematic only where the
+configuration's netlist lacks it. The model is compared with the read path on four figures, each
+the worst code's error, from ``signoff sim signoff/reveille.toml model`` at the five corners on
+commit ed38ace (model on block runs against the array's schematic with the slices extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - sf_085C_1v62
+     - fs_n40C_1v62
+   * - ``model_agreement`` (locked)
+     - Bit-line split at SAE
+     - 15 % max
+     - 3.36
+     - 2.92
+     - 4.11
+     - 3.28
+     - 2.85
+   * - ``model_replica_trip``
+     - Word line at VDD/2 to RBL_TRIP at VDD/2
+     - 15 % max
+     - 3.17
+     - 7.61
+     - 3.61
+     - 3.66
+     - 7.73
+   * - ``model_sae_time``
+     - Word line at VDD/2 to SAE at VDD/2
+     - 15 % max
+     - 9.48
+     - 10.47
+     - 10.66
+     - 9.31
+     - 9.66
+   * - ``model_data_split``
+     - Data-line split at SAE
+     - 15 % max
+     - 4.66
+     - 3.33
+     - 7.04
+     - 4.54
+     - 3.48
+
+The model's SAE comes 17 to 70 ps before the array's, of which the replica trip accounts for
+-1 to 15 ps. The rest lies between RBL_TRIP and SAE, in trim_delay and the SAE gate, whose block
+run is driven by the model's replica wave through a schematic trip detector with schematic latches
+as load, and it grows with the code. The cause was not traced further.
+
+The planted fault ``tests/faults/bitcell_access_minimum.patch`` sets the schematic cell's access
+device to 0.42 um. On a patched copy of commit ed38ace at ss_n40C_1v62 it moves
+``model_agreement`` to 19.3 % and ``model_data_split`` to 21.8 %, so both rows catch it, and the
+margin of a die at 3 sigma falls to 4.9 sigma at code 0.
+
+Figures at ss_n40C_1v62
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the model on the ``model`` bench's block runs at ss_n40C_1v62, in the
+same run on commit ed38ace. The replica trip time is 0.188 ns at every code. The latch's offset is
+9.1 mV mean (4.1 mV over the samples and 5 mV of the drawn latch, each read to 5 mV) and
+31.2 mV sigma, its hysteresis 3.2 mV and its noise estimate 0.45 mV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - SAE (ns)
+     - sigma_SAE (ps)
+     - Data-line split (mV)
+     - Weakest cell's split at 3 sigma (mV)
+     - Split needed (mV)
+     - Margin (sigma)
+     - Die failure, fitted
+     - Die failure, bound
+   * - 0
+     - 0.532
+     - 4.9
+     - 1491
+     - 1153
+     - 121
+     - 33.1
+     - 0
+     - 1.02e-6
+   * - 1
+     - 0.542
+     - 3.4
+     - 1503
+     - 1190
+     - 121
+     - 34.3
+     - 0
+     - 1.02e-6
+   * - 2
+     - 0.561
+     - 5.1
+     - 1524
+     - 1225
+     - 121
+     - 35.4
+     - 0
+     - 1.02e-6
+   * - 3
+     - 0.583
+     - 6.4
+     - 1542
+     - 1266
+     - 121
+     - 36.7
+     - 0
+     - 1.02e-6
+   * - 4
+     - 0.596
+     - 6.0
+     - 1552
+     - 1297
+     - 121
+     - 37.7
+     - 0
+     - 1.02e-6
+   * - 5
+     - 0.624
+     - 4.9
+     - 1568
+     - 1358
+     - 121
+     - 39.7
+     - 0
+     - 1.02e-6
+   * - 6
+     - 0.639
+     - 5.6
+     - 1576
+     - 1381
+     - 121
+     - 40.4
+     - 0
+     - 1.02e-6
+   * - 7
+     - 0.662
+     - 4.8
+     - 1585
+     - 1421
+     - 121
+     - 41.7
+     - 0
+     - 1.02e-6
+
+The weakest cell of a die at 3 sigma keeps more than 1 V of data-line split beyond what the worst
+latch needs at every code, so no die fails a read with every draw within 6 sigma, and the die's
+failure probability is bounded by 1.02e-6, the chance that one of its draws lies beyond the
+range the 40 samples can speak for. The bound says nothing of defects, which the self-test is
+for.
 
 Self-test controller
 --------------------
@@ -804,9 +1036,12 @@ The self-test and flow rows have no corner, since RTL simulation has none and th
 own slow and fast corners. Their one run stands in the tt_027C_1v80 column. The split row is
 the trim bench's split at the code that its search ships, code 1 at every corner.
 
-The ``model`` bench also prints the figures below at each corner. The offset is the input offset
-of the sense latch, its mean over 40 mismatch samples plus the drawn latch's offset against the
-schematic's, which the bench resolves to 8 mV.
+The ``model`` bench also prints the figures below at each corner. They come from ``signoff sim
+signoff/reveille.toml model`` at the five corners on commit ed38ace, with the die-level model and
+the read path on the array, and not from the clean-clone run of the table above. The offset is
+the input offset of the sense latch over 40 mismatch samples, and the drawn latch's offset
+against the schematic's, which the bench resolves to 5 mV. Every corner draws the same 40
+samples, which is why the samples' mean lies on the same side at all five.
 
 .. list-table::
    :header-rows: 1
@@ -823,70 +1058,119 @@ schematic's, which the bench resolves to 8 mV.
      - 285.2
      - 170.8
      - 160.2
-   * - Cell current spread, sigma (%)
-     - 4.6
-     - 6.0
-     - 3.7
-     - 5.0
-     - 6.2
+   * - Cell current spread at VDD, largest over the read (%)
+     - 4.6, 14.6
+     - 6.0, 28.3
+     - 3.7, 9.5
+     - 5.0, 14.1
+     - 6.2, 36.2
    * - Bit-line and data-line capacitance (fF)
      - 17.0, 19.7
      - 18.0, 20.3
      - 15.8, 19.1
      - 16.1, 19.2
      - 18.2, 20.4
+   * - Replica bit-line and data-line capacitance (fF)
+     - 17.7, 15.8
+     - 18.2, 16.4
+     - 16.9, 15.4
+     - 16.5, 15.3
+     - 18.7, 16.5
    * - Word-line rise, 0 to VDD (ps)
-     - 138
+     - 139
      - 188
-     - 113
-     - 171
-     - 141
+     - 112
+     - 172
+     - 142
+   * - Replica word line behind the row's at VDD/2 (ps)
+     - 0.1
+     - 0.4
+     - 0.5
+     - 1.1
+     - 0.1
+   * - SAE spread from the replica's cells, from the trip path at worst code (ps)
+     - 1.5, 2.4
+     - 2.4, 6.0
+     - 1.1, 1.4
+     - 2.0, 3.0
+     - 1.8, 3.1
    * - Latch offset, mean of samples and drawn (mV)
-     - 13.2, -8
-     - 5.6, 8
-     - 19.6, 0
-     - 9.6, 8
-     - 8.2, 0
-   * - Latch offset, sigma (mV)
-     - 32.5
-     - 31.4
-     - 27.1
-     - 26.9
-     - 29.4
+     - 5.5, 5
+     - 4.1, 5
+     - 4.6, 5
+     - 4.9, 0
+     - 4.8, 5
+   * - Latch offset, samples' mean in standard errors
+     - 1.0
+     - 0.8
+     - 1.0
+     - 1.1
+     - 1.0
+   * - Latch offset sigma, hysteresis (mV)
+     - 33.4, 16.0
+     - 31.2, 3.2
+     - 28.1, 31.2
+     - 26.9, 9.8
+     - 29.4, 6.5
    * - Latch input noise, estimate (mV rms)
      - 0.74
      - 0.45
      - 1.16
      - 0.95
      - 0.43
-   * - Data-line split a 6-sigma die needs (mV)
-     - 200
-     - 202
-     - 182
-     - 179
-     - 184
-   * - Least 6-sigma margin over the codes (mV)
-     - 1289
-     - 1192
-     - 1423
-     - 1218
-     - 1053
-   * - Model against transistors, split at the data lines (%)
-     - 3.3
-     - 2.1
-     - 7.0
-     - 3.2
-     - 3.9
-   * - log10 of the read-failure probability at code 1
-     - -85
-     - -42
-     - -136
-     - -78
-     - -48
+   * - Data-line split the worst latch needs at 3 sigma (mV)
+     - 139
+     - 121
+     - 131
+     - 111
+     - 117
+   * - Least margin of the weakest cell at 3 sigma (mV, sigma)
+     - 1134, 34.0
+     - 1032, 33.1
+     - 1308, 46.5
+     - 1123, 41.8
+     - 808, 27.5
+   * - Die failure at code 1, fitted and bound
+     - 0, 1.02e-06
+     - 0, 1.02e-06
+     - 0, 1.02e-06
+     - 0, 1.02e-06
+     - 0, 1.02e-06
+   * - Model against the array, bit-line split (%)
+     - 3.36
+     - 2.92
+     - 4.11
+     - 3.28
+     - 2.85
+   * - Model against the array, replica trip (%)
+     - 3.17
+     - 7.61
+     - 3.61
+     - 3.66
+     - 7.73
+   * - Model against the array, SAE time (%)
+     - 9.48
+     - 10.47
+     - 10.66
+     - 9.31
+     - 9.66
+   * - Model against the array, data-line split (%)
+     - 4.66
+     - 3.33
+     - 7.04
+     - 4.54
+     - 3.48
+   * - Reads correct on the array
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
 
 The latch's offset sigma of 27 to 33 mV is larger than its input pair alone would give, because
-the cross-coupled pairs and the precharge devices add their own mismatch. A 6-sigma die still
-needs only about 200 mV of the 1.2 V or more that the data lines carry at SAE.
+the cross-coupled pairs and the precharge devices add their own mismatch. A die at 3 sigma
+needs 111 to 139 mV at its worst latch, against 0.92 V or more that its weakest cell keeps at
+SAE at every code.
 
 Curves
 ------
@@ -907,8 +1191,9 @@ runs of the clean-clone ``make check`` named above. The slice layout was drawn f
 
 .. figure:: trim_split.png
 
-   Bit-line split at SAE against the trim code, model and transistor read path, and the model's
-   read-failure probability (``model`` bench).
+   Bit-line split at SAE against the trim code, model and the read path on the array, and the
+   margin of a die at 3 sigma in latch offset sigmas (model, ``model`` bench at the five corners
+   on commit ed38ace).
 
 .. figure:: access_corners.png
 

@@ -55,11 +55,19 @@ of decisions of 0, so each sample reads half that hysteresis above its offset, a
 the samples moves by as much. At ss_n40C_1v62 the lean is within one step of the staircase,
 which is why the mean there was small.
 
-Fix. The bench now runs two staircases in turn, one rising from -160 mV and one falling from
-+160 mV in 10 mV steps, so that each level of one is decided after a level of the other. The
-offset of a sample is the mean of its two crossings and its hysteresis their difference. The
-drawn latch and the schematic latch of the nominal run are measured the same way over
-+-60 mV. The lean itself is the circuit's, since a read in the macro may follow one of the
-other value, so the model adds half the mean hysteresis to the split that a read needs. At
-ss_n40C_1v62 the 40 samples now give a mean offset of 4.25 mV, 0.85 standard errors from
-zero, and a hysteresis of 0 mV.
+Fix. The bench now runs two rising staircases in turn in 10 mV steps, the lower one from -240 mV
+to +160 mV and the upper one 80 mV above it. Near the lower staircase's crossing each of its
+levels follows a level of the upper one, which reads 1, and near the upper one's crossing each
+level follows one of the lower, which reads 0, so each crosses once, half the hysteresis from the
+offset on either side. A first try ran one rising and one falling staircase against each other,
+but where they met, a latch with 26 mV of hysteresis at ff_085C_1v98 changed its decision three
+times on one staircase. The offset of a sample is the mean of its two crossings and its
+hysteresis their difference. The drawn latch and the schematic latch of the nominal run are
+measured the same way over +-60 mV. The lean itself is the circuit's, since a read in the macro
+may follow one of the other value, so the model adds half the mean hysteresis to the split that a
+read needs.
+
+Result. On commit ed38ace the 40 samples give a mean offset of 4.1 to 5.5 mV at the five
+corners, 0.8 to 1.1 standard errors from zero, and a hysteresis of 3.2 mV at ss_n40C_1v62 to
+31.2 mV at ff_085C_1v98. Every corner draws the same 40 samples, so the samples' mean lies on the
+same side at all five.

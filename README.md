@@ -105,12 +105,28 @@ the slices as schematic it read 88.9 uA at tt_027C_1v80, so the extracted slices
 ### Read model, trim and self-test
 
 The `model` bench takes the model's parameters from block runs at each corner and reads every
-trim code on the read path in transistors. The model's split at SAE agrees with the transistors'
-within 1.5 to 3.8 %. The sense latch's offset sigma over 40 mismatch samples is 27 to 33 mV, so a
-die with its offset at 6 sigma needs about 200 mV at the latch, against 1.05 V or more of spare
-split at every code and corner. `make trim-guard` trims such a die at 1.62 V and 85 C for each
-process and reads it at its specification corner: it ships with code 1 and keeps at least
-1085 mV above its need. The shipped procedure is `python3 -m reveille.trim FILE`.
+trim code on the array in transistors, with trim_delay and the SAE path as in the macro. The model
+works at die level: the weakest of the die's 512 half-cells, each latch's offset fixed for the
+die, both polarities, the cell-current spread over the bias range of a read and the replica
+path's spread from mismatch samples. From `signoff sim signoff/reveille.toml model` at the five
+corners on commit ed38ace (model on block runs against the array's schematic with the slices
+extracted), a die at 3 sigma keeps 27 to 47 sigma of latch offset between its weakest cell's
+data-line split and the 111 to 139 mV that its worst latch needs, no die fails within 6 sigma of
+every draw, and the die's failure probability is bounded by 1.02e-6. Against the array the model
+is within 2.9 to 4.1 % on the bit-line split (the locked row), 3.2 to 7.7 % on the replica trip,
+9.3 to 10.7 % on SAE time and 3.3 to 7.0 % on the data-line split, the last three being rows of
+the project's own. The latch samples' former mean offset of 5.6 to 19.6 mV came from the bench's
+one-way staircase meeting the latch's lean towards its last decision (up to 31 mV of hysteresis
+at ff_085C_1v98). The bench now takes two staircases in turn, and the mean is 4.1 to 5.5 mV,
+within about one standard error of zero. `make trim-guard` trims a die with its latch offset at
+6 sigma at 1.62 V and 85 C for each process and reads it at its specification corner: on commit
+6605d82, before the model moved to die level, it shipped with code 1 and kept at least 1085 mV
+above its need.
+
+The shipped procedure is `python3 -m reveille.trim FILE`. It rejects a die on which any code from
+its guard code up fails, and a log without the checkerboard's 64 reads at every code is not
+judged. It exits 0 for a shipped die, 1 for a rejected die and 2 for a log that cannot be judged
+(datasheet, section Trim).
 
 The March C- controller passes the clean macro model and flags each of five planted model faults
 at the first word that March C- must find. It routes on sky130hd at 50 MHz with no violation,
@@ -201,6 +217,13 @@ flow run no ngspice and print their own wall time, 0.2 s and 92 s. The whole `.c
 1,626 s (27 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
 about 85 minutes of the 120 that a landing allows.
 
+Since the model bench reads on the array and takes the replica path's samples, it costs more. At
+ss_n40C_1v62 it summed 47.8 s of ngspice time in 8 runs on commit fcd44bd and 89.9 s in 9 runs
+on commit 29eb1b7, of which 43.0 s is the read path on the array (18.6 s on the bit group
+before). Both were timed on one machine while other simulations shared it, so the ratio, about
+1.9, is the figure to carry: over five corners and the planted fault it adds about 420 s to the
+sum above.
+
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
 keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.
 The block benches keep their own ceilings with KLU, because a 2 ns ceiling left measure windows
@@ -248,7 +271,7 @@ Makefile into `build/venv`.
 | `circuits/` | One block a file, hand-written SPICE. `column`, `slice` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
 | `layout/` | `slice.tcl`, the Magic script that draws the column slice. Its GDS is built, never committed. |
 | `benches/` | ngspice decks. `checkerboard`, `address`, `margins` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
-| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench and the input-timing benches. |
+| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench, the input-timing benches, and the deck text that the bench generator and the command benches share. |
 | `rtl/` | The March C- self-test controller, the behavioural macro model, the self-checking bench and the reset test. |
 | `flow/` | The OpenROAD flow settings, constraints and script for the self-test controller. |
 | `tests/` | Unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`. |

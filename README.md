@@ -217,12 +217,12 @@ flow run no ngspice and print their own wall time, 0.2 s and 92 s. The whole `.c
 1,626 s (27 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
 about 85 minutes of the 120 that a landing allows.
 
-Since the model bench reads on the array and takes the replica path's samples, it costs more. At
-ss_n40C_1v62 it summed 47.8 s of ngspice time in 8 runs on commit fcd44bd and 89.9 s in 9 runs
-on commit 29eb1b7, of which 43.0 s is the read path on the array (18.6 s on the bit group
-before). Both were timed on one machine while other simulations shared it, so the ratio, about
-1.9, is the figure to carry: over five corners and the planted fault it adds about 420 s to the
-sum above.
+Since the model bench reads on the array and takes the replica path's samples, it costs more.
+Timed side by side on one machine at ss_n40C_1v62, one core each, it summed 59.0 s of ngspice time
+in 8 runs on commit fcd44bd and 117.0 s in 9 runs on commit ed38ace. The read path on the array
+takes 48.8 s of that (18.6 s on the bit group before), the offset samples 32.6 s (26.3 s), the
+nominal runs 12.7 s (7.7 s) and the replica path's new samples 12.5 s. At that ratio of 2.0 the
+model bench and its planted fault, 505 s in the sum above, would take about 1,000 s.
 
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
 keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.

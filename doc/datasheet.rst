@@ -555,6 +555,10 @@ commit ed38ace (model on block runs against the array's schematic with the slice
      - 4.54
      - 3.48
 
+After the drawn cell and the redrawn slice came in (commit d01eb18), the same bench at
+ss_n40C_1v62 gives 5.30, 4.18, 9.39 and 6.52 % on the four rows in the order above, and a die at
+3 sigma keeps 31.3 sigma of margin at code 0.
+
 The model's SAE comes 17 to 70 ps before the array's, of which the replica trip accounts for
 -1 to 15 ps. The rest lies between RBL_TRIP and SAE, in trim_delay and the SAE gate, whose block
 run is driven by the model's replica wave through a schematic trip detector with schematic latches

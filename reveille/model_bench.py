@@ -45,7 +45,7 @@ WORD_LINE_LEVELS = 12
 # The cell-current spread is taken over the bias range of a read, the bit line from VDD down to a
 # tenth of it and the word line from 5/8 of VDD up. Below that the cell is near its threshold, where
 # the spread of a current of a few microamperes passes 50 % at ss, and the model takes the lowest
-# level's, since the word line passes there in a few picoseconds.
+# level's, since the cell moves little of the read's charge while the word line is that low.
 SPREAD_BIT_LINE = (0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
 SPREAD_WORD_LINE = (0.625, 0.75, 0.875, 1.0)
 # The replica path's runs take every code in turn, one fall of RBL a code, which stays low for

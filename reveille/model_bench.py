@@ -9,22 +9,28 @@ import sys
 
 import numpy as np
 
-from reveille import model, trim
+from reveille import model, nodes, patterns, trim
+from reveille.deck import RUN_TIME, cell_presets, high, ns, pwl
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-
-from generate_benches import RUN_TIME, high, ns, pwl  # noqa: E402
 
 ROWS = 16
 REPLICA_CELLS = 4
 # mismatch samples of the cell and of the latch, each its own instance so that each draws its own devices
 SAMPLES = 40
-# the latch's input difference steps through this range, one decision a step
-OFFSET_RANGE = 0.24
-OFFSET_STEP = 0.008
+# The latch leans towards its last decision, so the input difference runs as two rising
+# staircases taken in turn, the upper one OFFSET_GAP above the lower. OFFSET_GAP exceeds any
+# latch's hysteresis, so near the lower one's crossing the decision before each level is a 1 and
+# near the upper one's it is a 0, and the two crossings straddle the offset by the hysteresis.
+OFFSET_RANGE = 0.16
+OFFSET_STEP = 0.010
+OFFSET_GAP = 0.08
+# a staircase may turn back and forth over this many steps before its decisions count as garbled
+CROSSING_BAND = 4
+# the nominal latches, drawn and schematic, sit near 0, so their staircases span less
+NOMINAL_RANGE = 0.06
 DECISION_PERIOD = 2e-9
 # The read path reads row 5 and row 6 of the slice's column by turns, so that Q toggles.
 READ_ROWS = [5, 6]
@@ -36,12 +42,31 @@ READ_START = 3e-9
 CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
 # the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
 WORD_LINE_LEVELS = 12
+# The cell-current spread is taken over the bias range of a read, the bit line from VDD down to a
+# tenth of it and the word line from 5/8 of VDD up. Below that the cell is near its threshold, where
+# the spread of a current of a few microamperes passes 50 % at ss, and the model takes the lowest
+# level's, since the cell moves little of the read's charge while the word line is that low.
+SPREAD_BIT_LINE = (0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0)
+SPREAD_WORD_LINE = (0.625, 0.75, 0.875, 1.0)
+# The replica path's runs take every code in turn, one fall of RBL a code, which stays low for
+# TIMING_WINDOW and then rises to reset the path. Twenty samples give its spread to about 16 %.
+TIMING_PERIOD = 2e-9
+TIMING_WINDOW = 1.2e-9
+TIMING_SAMPLES = 20
 FIGURE = re.compile(r"^model_figure\s+(\S+)\s+=\s+(\S+)\s*$")
 
 
-def includes(header, netlist):
+def includes(header, netlist, extra=()):
+    """The corner, the configuration's cells and the schematic levels above them that the netlist lacks.
+
+    Once a block's layout is listed in the configuration, the netlist holds its extraction, and its
+    schematic is then left out."""
+    text = pathlib.Path(netlist).read_text(errors="replace").lower() if pathlib.Path(netlist).exists() else ""
     lines = [f".include {header}", f".include {netlist}"]
-    return lines + [f".include {ROOT / 'circuits' / name}.spice" for name in ("bitcell", "column", "row_decoder", "replica")]
+    for name in ("bitcell", "column", "row_decoder", "replica") + tuple(extra):
+        if f".subckt {name} " not in text:
+            lines.append(f".include {ROOT / 'circuits' / name}.spice")
+    return lines
 
 
 def mismatch_header(header, folder):
@@ -107,29 +132,37 @@ def column_instance(name, bit_line, bit_line_b, word_lines, pre_b, data_line, da
 
 
 def word_line_deck(header, netlist):
-    """The decoder's word line into the cells of sixteen columns."""
+    """The decoder's word line into the cells of sixteen columns, and the replica's word line beside it."""
     word_lines = " ".join(f"wl{r}" for r in range(ROWS))
     lines = ["model word line: rise of row 5 from WLEN"]
     lines += includes(header, netlist) + word_line_load()
     lines += ["VDD vdd 0 {vdd}", "VWLENIN wlen_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
               "XWLEN wlen_in wlen vdd 0 inverter_x4",
               f"XDECODER vdd 0 vdd 0 wlen 0 {word_lines} vdd 0 row_decoder",
-              "XLOADED wl5 vdd vdd vdd 0 word_line_load"]
+              "XLOADED wl5 vdd vdd vdd 0 word_line_load",
+              "XREPLICA wlen 0 rbl_trip vdd vdd vdd 0 replica"]
     lines += [f"XGROUP{c} vdd vdd wl5 vdd 0 bitcell" for c in range(4)]
     lines += ["* estimated wire load", "CWIRE_GROUP wl5 0 1.2f",
-              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5)",
-              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5)", RUN_TIME, ".endc", ".end"]
+              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5) v(xreplica.rwl)",
+              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5) v(xreplica.rwl)", RUN_TIME, ".endc", ".end"]
     return lines
 
 
+def ramp(time, wave, vdd, what):
+    """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings, and its
+    pass through VDD/2."""
+    early, half, late = (first_crossing(time, wave, share * vdd, True, 1e-9, 3e-9) for share in (0.2, 0.5, 0.8))
+    if any(math.isnan(x) for x in (early, half, late)):
+        raise MeasureError(f"{what} does not rise through 20 %, 50 % and 80 % of VDD")
+    return (late - early) / 0.6, half
+
+
 def word_line_rise(folder, vdd):
-    """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings."""
-    table = load(folder / "word_line.txt", required=["time", "v(wl5)"])
-    early = first_crossing(table["time"], table["v(wl5)"], 0.2 * vdd, True, 1e-9, 3e-9)
-    late = first_crossing(table["time"], table["v(wl5)"], 0.8 * vdd, True, 1e-9, 3e-9)
-    if math.isnan(early) or math.isnan(late):
-        raise MeasureError("the decoder's word line does not rise through 20 % and 80 % of VDD")
-    return (late - early) / 0.6
+    """The row's rise, and the replica word line's rise and lag behind the row at VDD/2."""
+    table = load(folder / "word_line.txt", required=["time", "v(wl5)", "v(xreplica.rwl)"])
+    rise, half = ramp(table["time"], table["v(wl5)"], vdd, "the decoder's word line")
+    replica_rise, replica_half = ramp(table["time"], table["v(xreplica.rwl)"], vdd, "the replica's word line")
+    return rise, replica_rise, replica_half - half
 
 
 def sweep_deck(header, netlist, vdd):
@@ -153,11 +186,22 @@ def sweep_deck(header, netlist, vdd):
     return lines
 
 
+def probed_replica():
+    """The replica's own text with its bit line and data line brought out as ports."""
+    text = (ROOT / "circuits" / "replica.spice").read_text()
+    opening = ".subckt replica WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS"
+    if text.count(opening) != 1 or text.count(".ends replica") != 1:
+        raise MeasureError("circuits/replica.spice no longer opens and ends as the capacitance run expects")
+    text = text.replace(opening, ".subckt replica_probed WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS RBL RDL")
+    return text.replace(".ends replica", ".ends replica_probed").splitlines()
+
+
 def capacitance_deck(header, netlist, vdd):
-    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn."""
+    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn, and of the
+    replica's bit line and data line."""
     off = ["0"] * ROWS
-    lines = ["model capacitance: bit line and data line of a bit group"]
-    lines += includes(header, netlist)
+    lines = ["model capacitance: bit line and data line of a bit group and of the replica"]
+    lines += includes(header, netlist) + probed_replica()
     lines += ["VDD vdd 0 {vdd}", "",
               "* every word line, precharge and column select off",
               "* Each line hangs on 1 Gohm from a bias source, so that it floats at 100 MHz as in a read.",
@@ -168,7 +212,11 @@ def capacitance_deck(header, netlist, vdd):
     for net in ["group_bl", "group_blb", "group_dl", "group_dlb"] + [f"group_bl{c}" for c in range(1, 4)] + [
             f"group_blb{c}" for c in range(1, 4)]:
         lines.append(f"RBIAS_{net} {net} bias 1g")
-    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0"]
+    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0", "",
+              "* The replica's mux leg is always on, so both of its lines are driven with the same swing,",
+              "* which leaves none across the mux leg, and each source's current gives its own line's load.",
+              "XREPLICA 0 0 replica_trip vdd vdd vdd 0 replica_bl replica_dl replica_probed",
+              "VREPLICA_BL replica_bl bias dc 0 ac 1", "VREPLICA_DL replica_dl bias dc 0 ac 1"]
     lines += [f".nodeset v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
     lines += [f".nodeset v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
 
@@ -180,35 +228,52 @@ def capacitance_deck(header, netlist, vdd):
         for n, level in enumerate(levels):
             control += [f"alter VBIAS dc={level:.4f}", "ac lin 1 100meg 100meg",
                         f"let c_{node}_{n} = 1/(2*pi*100e6*mag(v(group_{node})))",
-                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}"]
+                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}",
+                        f"let c_r{node}_{n} = abs(imag(i(VREPLICA_{node.upper()})))/(2*pi*100e6)",
+                        f"echo model_figure c_r{node}_{n} = $&c_r{node}_{n}"]
     control += [RUN_TIME, ".endc", ".end"]
     return lines + control
 
 
-def cell_spread_deck(header, netlist):
-    """Read current of SAMPLES open cells at VDD, each its own mismatch draw."""
-    lines = ["model cell spread: read current of mismatch samples"]
+def cell_spread_deck(header, netlist, vdd):
+    """Read current of SAMPLES open cells, each its own mismatch draw, over the bias range of a read."""
+    lines = ["model cell spread: read current of mismatch samples over the read's bias range"]
     lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", "VCELLBL cell_bl 0 {vdd}", "VCELLWL cell_wl 0 {vdd}", ""]
+    lines += ["VDD vdd 0 {vdd}", "VCELLBL cell_bl 0 {vdd}", "VCELLBLB cell_blb 0 {vdd}", "VCELLWL cell_wl 0 {vdd}",
+              "", "* the side that holds 1 stays on a precharged bit line, or a low bit line would write it"]
     for n in range(SAMPLES):
         lines += [f"XLEFT{n} qb{n} q{n} bl{n} cell_wl vdd 0 bitcell_half",
-                  f"XRIGHT{n} q{n} qb{n} cell_bl cell_wl vdd 0 bitcell_half",
+                  f"XRIGHT{n} q{n} qb{n} cell_blb cell_wl vdd 0 bitcell_half",
                   f"VSAMPLE{n} cell_bl bl{n} 0", f".nodeset v(q{n})=0 v(qb{n})={{vdd}}"]
-    lines += [".control", "op"]
-    lines += [f"let sample{n} = vsample{n}#branch" for n in range(SAMPLES)]
-    lines += [f"echo model_figure cell_sample{n} = $&sample{n}" for n in range(SAMPLES)]
+    bit_step = (SPREAD_BIT_LINE[1] - SPREAD_BIT_LINE[0]) * vdd
+    word_step = (SPREAD_WORD_LINE[1] - SPREAD_WORD_LINE[0]) * vdd
+    currents = " ".join(f"i(VSAMPLE{n})" for n in range(SAMPLES))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc VCELLBL {SPREAD_BIT_LINE[0] * vdd:.5f} {SPREAD_BIT_LINE[-1] * vdd + bit_step / 4:.5f} {bit_step:.5f} "
+              f"VCELLWL {SPREAD_WORD_LINE[0] * vdd:.5f} {SPREAD_WORD_LINE[-1] * vdd + word_step / 4:.5f} {word_step:.5f}",
+              f"wrdata cell_spread.txt v(cell_bl) v(cell_wl) {currents}"]
     return lines + [RUN_TIME, ".endc", ".end"]
 
 
-def offset_staircase():
-    """PWL points of the latch's input difference, one level a decision, and the number of levels."""
-    steps = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+def offset_levels(span=OFFSET_RANGE):
+    """Input difference of each decision, the lower staircase on even decisions and the upper one on
+    odd, each crossing the whole span."""
+    count = int(round((2 * span + OFFSET_GAP) / OFFSET_STEP)) + 1
+    levels = []
+    for n in range(count):
+        lower = -span - OFFSET_GAP + n * OFFSET_STEP
+        levels += [lower, lower + OFFSET_GAP]
+    return levels
+
+
+def offset_staircase(span=OFFSET_RANGE):
+    """PWL points of the latch's input difference, one level a decision, and the number of decisions."""
+    levels = offset_levels(span)
     points = []
-    for n in range(steps):
-        level = -OFFSET_RANGE + n * OFFSET_STEP
+    for n, level in enumerate(levels):
         start = n * DECISION_PERIOD
         points += [f"{ns(start + 50e-12)} {level:.5f}", f"{ns(start + DECISION_PERIOD)} {level:.5f}"]
-    return "pwl(0 " + f"{-OFFSET_RANGE:.5f} " + " ".join(points) + ")", steps
+    return "pwl(0 " + f"{levels[0]:.5f} " + " ".join(points) + ")", len(levels)
 
 
 def latch_inputs(vdd, steps):
@@ -220,11 +285,11 @@ def latch_inputs(vdd, steps):
 
 
 def offset_deck(header, netlist, vdd):
-    """Input offset of SAMPLES latches, each its own mismatch draw, on one staircase of input difference."""
+    """Input offset of SAMPLES latches, each its own mismatch draw, on the two staircases of input difference."""
     staircase, steps = offset_staircase()
     lines = ["model latch offset over mismatch samples"]
     lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", "", "* input difference, one step a decision",
+    lines += ["VDD vdd 0 {vdd}", "", "* input difference, one level a decision",
               f"VDIFF diff 0 {staircase}"] + latch_inputs(vdd, steps)
     lines += ["* SAE from its own buffer for each latch, as the macro's inverter_x4"]
     for n in range(SAMPLES):
@@ -237,18 +302,27 @@ def offset_deck(header, netlist, vdd):
     return lines, steps
 
 
-def nominal_deck(header, netlist, vdd, slope):
-    """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
-    staircase, steps = offset_staircase()
-    off = ["0"] * ROWS
-    fall = vdd / slope
-    ramp, trim = [], {i: [] for i in range(3)}
+def replica_ramps(vdd, wave):
+    """The replica bit line as the model's wave once a code, and the trim code's sources."""
+    first, last = wave[0][0], wave[-1][0]
+    if last - first > TIMING_WINDOW / 2:
+        raise MeasureError(f"the model's replica bit line takes {(last - first) * 1e9:.3g} ns to fall, "
+                           "longer than the timing runs give it")
+    points, trim = [], {i: [] for i in range(3)}
     for code in range(model.CODES):
-        start = 1e-9 + code * 4e-9
-        ramp += [f"{ns(start)} {vdd:.4f}", f"{ns(start + fall)} 0", f"{ns(start + 2.5e-9)} 0",
-                 f"{ns(start + 2.6e-9)} {vdd:.4f}"]
+        start = 1e-9 + code * TIMING_PERIOD
+        points += [f"{ns(start + when - first)} {level:.4f}" for when, level in wave]
+        points += [f"{ns(start + TIMING_WINDOW)} {wave[-1][1]:.4f}", f"{ns(start + TIMING_WINDOW + 0.1e-9)} {vdd:.4f}"]
         for i in range(3):
             trim[i].append((start - 0.5e-9, high((code >> i) & 1)))
+    return ([f"VRBL rbl 0 pwl(0 {vdd:.4f} " + " ".join(points) + ")"]
+            + [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)])
+
+
+def nominal_deck(header, netlist, vdd, wave):
+    """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
+    staircase, steps = offset_staircase(NOMINAL_RANGE)
+    off = ["0"] * ROWS
     lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
     lines += includes(header, netlist)
     lines += ["VDD vdd 0 {vdd}", "",
@@ -258,21 +332,37 @@ def nominal_deck(header, netlist, vdd, slope):
               "* the schematic latch beside it, whose nominal offset is the bench's own",
               "XSCHEMATIC dl dlb latch_sae schematic_out schematic_outb vdd 0 sense_latch",
               slice_instance("XSLICE", "slice_bl", "slice_blb", off, "0", "0", "dl", "dlb", "latch_sae", "slice_out"), "",
-              "* replica bit line as a ramp at the model's slope into the trip detector and sense-enable path",
-              "VRBL rbl 0 pwl(0 " + f"{vdd:.4f} " + " ".join(ramp) + ")",
-              "XTRIP rbl rbl_trip vdd 0 inverter_x1",
-              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
-    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)]
-    lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its load of four latches and wire",
+              "* the model's replica bit line into the trip detector and sense-enable path"]
+    lines += replica_ramps(vdd, wave) + ["XTRIP rbl rbl_trip vdd 0 inverter_x1",
+                                          "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
+    lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its loads: four latches, wire and control's gates",
               "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
-              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
+              "* estimated wire load", "CWIRE_SAE sae 0 10f",
+              "XSAEL1 sae sae_n vdd 0 inverter_x1", "XVALID1 sae 0 valid_b vdd 0 nor2_x1"]
     for n in range(4):
         lines.append(f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch")
-    stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * 4e-9)
+    stop = max(steps * DECISION_PERIOD, 1e-9 + model.CODES * TIMING_PERIOD)
     probes = "v(diff) v(slice_out) v(schematic_out) v(rbl) v(rbl_trip) v(sae)"
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
               f"tran 20p {ns(stop)} 0 50p", f"wrdata nominal.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines, steps
+
+
+def timing_spread_deck(header, netlist, vdd, wave):
+    """Trip detector and trim_delay of TIMING_SAMPLES replica paths, each its own mismatch draw, at every code,
+    each loaded by its own SAE gate."""
+    lines = ["model timing spread: trip detector and trim delay over mismatch samples"]
+    lines += includes(header, netlist)
+    lines += ["VDD vdd 0 {vdd}", "", "* the model's replica bit line"] + replica_ramps(vdd, wave)
+    for n in range(TIMING_SAMPLES):
+        lines += [f"XTRIP{n} rbl trip{n} vdd 0 inverter_x1",
+                  f"XTRIM{n} trip{n} delayed{n} trim0 trim1 trim2 vdd 0 trim_delay",
+                  f"XSAEGATE{n} delayed{n} vdd vdd sae_b{n} vdd 0 nand3_x1"]
+    outputs = " ".join(f"v(delayed{n})" for n in range(TIMING_SAMPLES))
+    stop = 1e-9 + model.CODES * TIMING_PERIOD
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save v(rbl) {outputs}",
+              f"tran 20p {ns(stop)} 0 50p", f"wrdata timing_samples.txt v(rbl) {outputs}", RUN_TIME, ".endc", ".end"]
+    return lines
 
 
 def held_latch():
@@ -307,57 +397,70 @@ def noise_deck(header, netlist, vdd):
     return lines
 
 
+def read_path_cell():
+    """The macro's read path: the array with trim_delay, the SAE gate and buffer and their loads as in
+    control, and the output gates, as one subcircuit, so that the benches' probe names reach it."""
+    ports = ("RA0 RA1 RA2 RA3 WLEN PRE_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 BUSY "
+             "TRIM0 TRIM1 TRIM2 VDDA VDDP VSS")
+    lines = [f".subckt read_path {ports}",
+             "XARRAY RA0 RA1 RA2 RA3 WLEN VSS PRE_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 VSS "
+             "VSS VSS VSS VSS SAE OUT0 OUT1 OUT2 OUT3 OUT_B0 OUT_B1 OUT_B2 OUT_B3 RBL_TRIP VDDA VDDP VSS array",
+             "XTRIM RBL_TRIP TRIP_DELAYED TRIM0 TRIM1 TRIM2 VDDP VSS trim_delay",
+             "* read gate with WE_L_B high, SAE buffer and its loads in control",
+             "XSAE1 TRIP_DELAYED VDDP BUSY SAE_B VDDP VSS nand3_x1", "XSAE2 SAE_B SAE VDDP VSS inverter_x4",
+             "* estimated wire load", "CWIRE_SAE SAE VSS 10f",
+             "XSAEL1 SAE SAE_N VDDP VSS inverter_x1", "XVALID1 SAE VSS VALID_B VDDP VSS nor2_x1",
+             "* output gates, the next stage of each latch"]
+    lines += [f"XOUTGATE{i} OUT{i} VDDP OUT_GATE{i} VDDP VSS nand2_x1" for i in range(4)]
+    return lines + [".ends read_path"]
+
+
 def read_path_deck(header, netlist, vdd):
-    """Replica, trim_delay, SAE gate and one bit group with its decoder, one read at each code."""
-    word_lines = [f"wl{r}" for r in range(ROWS)]
-    lines = ["model read path: every trim code read in transistors"]
-    lines += includes(header, netlist)
-    lines += ["VDD vdd 0 {vdd}", ""] + word_line_load() + [""]
+    """The array with the macro's sense timing, one read of column 0 at each code."""
+    lines = ["model read path: every trim code read on the array in transistors"]
+    lines += includes(header, netlist, ["array"]) + read_path_cell()
+    lines += ["VDD vdd 0 {vdd}", ""]
 
     wlen, pre, busy, rows, trim = [], [], [], {i: [] for i in range(4)}, {i: [] for i in range(3)}
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         row = READ_ROWS[code % 2]
         pre += [(start - 0.4e-9, high(True)), (start + WORD_LINE_TIME + 0.3e-9, high(False))]
-        wlen += [(start, high(False)), (start + WORD_LINE_TIME, high(True))]
-        busy += [(start, high(False)), (start + WORD_LINE_TIME + 0.2e-9, high(True))]
+        wlen += [(start, high(True)), (start + WORD_LINE_TIME, high(False))]
+        busy += [(start, high(True)), (start + WORD_LINE_TIME + 0.2e-9, high(False))]
         for i in range(4):
             rows[i].append((start - 2e-9, high((row >> i) & 1)))
         for i in range(3):
             trim[i].append((start - 2e-9, high((code >> i) & 1)))
 
-    lines += ["* cycle nets through inverters, as control drives them",
-              f"VWLENIN wlen_in 0 {pwl(wlen, high(True))}", "XWLEN wlen_in wlen vdd 0 inverter_x4",
-              f"VPREIN pre_in 0 {pwl(pre, high(False))}", "XPRE1 pre_in pre_n vdd 0 inverter_x4",
-              "XPRE2 pre_n pre_b vdd 0 inverter_x16",
-              f"VBUSYIN busy_in 0 {pwl(busy, high(True))}", "XBUSY busy_in busy vdd 0 inverter_x1", ""]
-    for i in range(4):
-        lines.append(f"VRA{i} ra{i} 0 {pwl(rows[i], high(False))}")
-    for i in range(3):
-        lines.append(f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}")
-    lines += ["", "* decoder and the bit group, the slice's column selected",
-              f"XDECODER ra0 ra1 ra2 ra3 wlen 0 {' '.join(word_lines)} vdd 0 row_decoder",
-              slice_instance("XSLICE", "bl0", "blb0", word_lines, "pre_b", "vdd", "dl", "dlb", "sae", "out")]
-    for c in range(1, 4):
-        lines.append(column_instance(f"XCOLUMN{c}", f"bl{c}", f"blb{c}", word_lines, "pre_b", "dl", "dlb"))
-    lines += ["* the other twelve columns on the rows read, and on PRE_B"]
-    lines += [f"XLOAD{r} wl{r} vdd vdd vdd 0 word_line_load" for r in READ_ROWS]
-    lines += [f"XPRELOAD{c} prebl{c} preblb{c} pre_b vdd precharge" for c in range(4, 16)]
-    lines += ["", "* sense timing as in the macro",
-              "XREPLICA wlen 0 rbl_trip pre_b vdd vdd 0 replica",
-              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay",
-              "XSAEGATE trip_delayed vdd busy sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
-              "* estimated wire load", "CWIRE_SAE sae 0 10f"]
-    lines += [f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch" for n in range(1, 4)]
-    lines += ["XQN out vdd q_n vdd 0 nand2_x1", "XQ q_n q vdd 0 inverter_x4", "XQLOAD q q_load vdd 0 inverter_x4", ""]
+    # every net reaches the array through two inverters from its source, PRE_B through the x16 driver
+    waves = {"wlen": pwl(wlen, "0"), "pre_b": pwl(pre, "0"), "busy": pwl(busy, "0")}
+    waves.update({f"ra{i}": pwl(rows[i], "0") for i in range(4)})
+    waves.update({"sel0": high(True), "sel_b0": "0"})
+    waves.update({f"sel{i}": "0" for i in range(1, 4)})
+    waves.update({f"sel_b{i}": high(True) for i in range(1, 4)})
+    lines += ["* control nets through two inverter stages, as control drives them"]
+    for name, wave in waves.items():
+        second = {"pre_b": "inverter_x16", "busy": "inverter_x1"}.get(name, "inverter_x4")
+        lines += [f"VSOURCE_{name} source_{name} 0 {wave}",
+                  f"XDRIVE1_{name} source_{name} drive_{name} vdd 0 inverter_x1",
+                  f"XDRIVE2_{name} drive_{name} {name} vdd 0 {second}"]
+    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}" for i in range(3)]
+    lines += ["", "XDUT ra0 ra1 ra2 ra3 wlen pre_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 busy "
+              "trim0 trim1 trim2 vdd vdd 0 read_path", ""]
     lines += ["* checkerboard preset, cell (row, column) holds (row + column) mod 2 on its BL side"]
-    lines += [f".ic v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
-    lines += [f".ic v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
+    lines += cell_presets(patterns.checkerboard_word, f"{vdd:g}")
     stop = READ_START + model.CODES * READ_PERIOD
-    probes = ("v(wlen) v(wl5) v(wl6) v(xreplica.rbl) v(rbl_trip) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q)")
+    probes = " ".join(read_path_probes())
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
               f"tran 20p {ns(stop)} 0 50p", f"wrdata read_path.txt {probes}", RUN_TIME, ".endc", ".end"]
     return lines
+
+
+def read_path_probes():
+    return ([nodes.word_line(row) for row in READ_ROWS]
+            + [nodes.replica("rbl"), nodes.macro("rbl_trip"), nodes.macro("sae"), nodes.bit_line(0),
+               nodes.bit_line_bar(0), nodes.data_line(0), nodes.data_line_bar(0), nodes.macro("out0")])
 
 
 def cell_parameters(folder, vdd):
@@ -383,10 +486,28 @@ def cell_parameters(folder, vdd):
             {"volts": mux["v(mux_bl)"].tolist(), "siemens": (np.abs(mux["i(vmuxdl)"]) / 0.010).tolist()})
 
 
-def cell_spread(log):
-    found = figures(log, [f"cell_sample{n}" for n in range(SAMPLES)], "cell spread run")
-    currents = np.abs([found[f"cell_sample{n}"] for n in range(SAMPLES)])
-    return float(np.std(currents, ddof=1) / np.mean(currents)), currents
+def cell_spread(folder, vdd):
+    """Relative spread of the samples' read current on the bias grid, one row a word-line level."""
+    names = [f"i(vsample{n})" for n in range(SAMPLES)]
+    table = load(folder / "cell_spread.txt", required=["v(cell_bl)", "v(cell_wl)"] + names, ordered=False)
+    bit_line, word_line = table["v(cell_bl)"], table["v(cell_wl)"]
+    currents = np.abs(np.array([table[name] for name in names]))
+    grid_bit = [share * vdd for share in SPREAD_BIT_LINE]
+    grid_word = [share * vdd for share in SPREAD_WORD_LINE]
+    rows = []
+    for level in grid_word:
+        row = []
+        for point in grid_bit:
+            chosen = np.nonzero((np.abs(word_line - level) < 1e-4) & (np.abs(bit_line - point) < 1e-4))[0]
+            if len(chosen) != 1:
+                raise MeasureError(f"the cell spread run has {len(chosen)} points at {point:.3g} V on the bit line "
+                                   f"and {level:.3g} V on the word line, one expected")
+            samples = currents[:, chosen[0]]
+            if np.mean(samples) <= 0:
+                raise MeasureError(f"the cells carry no read current at {point:.3g} V and {level:.3g} V")
+            row.append(float(np.std(samples, ddof=1) / np.mean(samples)))
+        rows.append(row)
+    return {"bit_line_volts": grid_bit, "word_line_volts": grid_word, "relative": rows}
 
 
 def decisions(time, diff, output, vdd, steps):
@@ -399,43 +520,86 @@ def decisions(time, diff, output, vdd, steps):
     return levels, states
 
 
-def offset(levels, states, what):
-    """The input difference where the decision changes, which must change once over the sweep."""
+def crossing(levels, states, what):
+    """The input difference where a staircase's decisions turn from 0 to 1.
+
+    Near its threshold a latch that leans on its last decision can decide either way for a step or
+    two, so the crossing is the first level plus a step for each 0, less half a step. That is the
+    change of a clean staircase and the middle of a noisy band."""
+    if states[0] or not states[-1]:
+        raise MeasureError(f"{what} does not turn from 0 to 1 over a staircase")
     changes = [n for n in range(1, len(states)) if states[n] != states[n - 1]]
-    if len(changes) != 1:
-        raise MeasureError(f"{what} changes its decision {len(changes)} times over the sweep, once expected")
-    n = changes[0]
-    return (levels[n - 1] + levels[n]) / 2
+    if changes[-1] - changes[0] > CROSSING_BAND:
+        raise MeasureError(f"{what} changes its decision over {changes[-1] - changes[0] + 1} levels, "
+                           f"more than {CROSSING_BAND + 1}")
+    step = levels[1] - levels[0]
+    return levels[0] + (states.count(False) - 0.5) * step
+
+
+def offset(levels, states, what):
+    """(offset, hysteresis) from the two staircases.
+
+    The lower staircase's levels near its crossing are decided after the upper one's, which read 1,
+    so it crosses half the hysteresis below the offset, and the upper one as far above."""
+    lower = crossing(levels[0::2], states[0::2], f"{what} on the lower staircase")
+    upper = crossing(levels[1::2], states[1::2], f"{what} on the upper staircase")
+    # a hysteresis that reaches the gap between the staircases would read as the gap itself
+    if upper - lower > OFFSET_GAP - 1.5 * OFFSET_STEP:
+        raise MeasureError(f"{what} leans by {(upper - lower) * 1e3:.0f} mV, too near the "
+                           f"{OFFSET_GAP * 1e3:.0f} mV between the staircases to measure")
+    return (lower + upper) / 2, upper - lower
 
 
 def latch_spread(folder, vdd, steps):
     table = load(folder / "latch_samples.txt")
-    offsets = []
+    offsets, hystereses = [], []
     for n in range(SAMPLES):
         levels, states = decisions(table["time"], table["v(diff)"], table[f"v(out{n})"], vdd, steps)
-        offsets.append(offset(levels, states, f"latch sample {n}"))
-    return float(np.mean(offsets)), float(np.std(offsets, ddof=1)), offsets
+        found, hysteresis = offset(levels, states, f"latch sample {n}")
+        offsets.append(found)
+        hystereses.append(hysteresis)
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1)), float(np.mean(hystereses)), offsets
 
 
 def nominal_figures(folder, vdd, steps):
     table = load(folder / "nominal.txt")
     time = table["time"]
     levels, states = decisions(time, table["v(diff)"], table["v(slice_out)"], vdd, steps)
-    drawn_offset = offset(levels, states, "the drawn latch")
+    drawn_offset, _ = offset(levels, states, "the drawn latch")
     levels, states = decisions(time, table["v(diff)"], table["v(schematic_out)"], vdd, steps)
-    drawn_offset -= offset(levels, states, "the schematic latch")
+    schematic_offset, _ = offset(levels, states, "the schematic latch")
     half = vdd / 2
     trips, delays = [], []
     for code in range(model.CODES):
-        start = 1e-9 + code * 4e-9
-        ramp = first_crossing(time, table["v(rbl)"], half, False, start, start + 2.5e-9)
-        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, start + 2.5e-9)
-        sae = first_crossing(time, table["v(sae)"], half, True, start, start + 2.5e-9)
+        start = 1e-9 + code * TIMING_PERIOD
+        stop = start + TIMING_WINDOW
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, stop)
+        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, stop)
+        sae = first_crossing(time, table["v(sae)"], half, True, start, stop)
         if any(math.isnan(x) for x in (ramp, trip, sae)):
             raise MeasureError(f"code {code}: the trip detector or SAE does not switch in its window")
         trips.append(trip - ramp)
         delays.append(sae - trip)
-    return drawn_offset, trips, delays
+    return drawn_offset - schematic_offset, schematic_offset, trips, delays
+
+
+def timing_spread(folder, vdd):
+    """Spread over the samples of the delay from the ramp's pass through VDD/2 to trim_delay's output, each code."""
+    table = load(folder / "timing_samples.txt")
+    time, half = table["time"], vdd / 2
+    sigmas = []
+    for code in range(model.CODES):
+        start = 1e-9 + code * TIMING_PERIOD
+        stop = start + TIMING_WINDOW
+        ramp = first_crossing(time, table["v(rbl)"], half, False, start, stop)
+        delays = []
+        for n in range(TIMING_SAMPLES):
+            out = first_crossing(time, table[f"v(delayed{n})"], half, True, start, stop)
+            if math.isnan(ramp) or math.isnan(out):
+                raise MeasureError(f"timing sample {n}, code {code}: trim_delay's output does not rise in its window")
+            delays.append(out - ramp)
+        sigmas.append(float(np.std(delays, ddof=1)))
+    return sigmas
 
 
 def noise_figures(folder, log, vdd):
@@ -453,33 +617,35 @@ def noise_figures(folder, log, vdd):
 
 
 def read_path_figures(folder, vdd):
-    table = load(folder / "read_path.txt")
+    table = load(folder / "read_path.txt", required=["time"] + read_path_probes())
     time = table["time"]
     half = vdd / 2
+    bit_line, bit_line_bar = table[nodes.bit_line(0)], table[nodes.bit_line_bar(0)]
+    data_line, data_line_bar = table[nodes.data_line(0)], table[nodes.data_line_bar(0)]
     rows = []
     for code in range(model.CODES):
         start = READ_START + code * READ_PERIOD
         stop = start + WORD_LINE_TIME
         row = READ_ROWS[code % 2]
         what = f"read path, code {code}"
-        word_line = first_crossing(time, table[f"v(wl{row})"], half, True, start, stop)
-        replica = first_crossing(time, table["v(xreplica.rbl)"], half, False, start, stop)
-        trip = first_crossing(time, table["v(rbl_trip)"], half, True, start, stop)
-        sae = first_crossing(time, table["v(sae)"], half, True, start, stop)
+        word_line = first_crossing(time, table[nodes.word_line(row)], half, True, start, stop)
+        replica = first_crossing(time, table[nodes.replica("rbl")], half, False, start, stop)
+        trip = first_crossing(time, table[nodes.macro("rbl_trip")], half, True, start, stop)
+        sae = first_crossing(time, table[nodes.macro("sae")], half, True, start, stop)
         if any(math.isnan(x) for x in (word_line, replica, trip, sae)):
             raise MeasureError(f"{what}: the word line, replica, trip or SAE does not switch in its window")
 
         def difference(positive, negative, when):
-            return abs(value_at(time, table[positive], when) - value_at(time, table[negative], when))
+            return abs(value_at(time, positive, when) - value_at(time, negative, when))
 
-        # cell (row, 0) holds row mod 2 on its BL side, so Q follows the row read
+        # cell (row, 0) holds row mod 2 on its BL side, so the latch's OUT follows the row read
         expected = row % 2
-        got = int(value_at(time, table["v(q)"], start + READ_PERIOD - 0.5e-9) > half)
+        got = int(value_at(time, table[nodes.macro("out0")], start + READ_PERIOD - 0.5e-9) > half)
         rows.append({"code": code, "replica_half_ns": (replica - word_line) * 1e9,
-                     "sae_ns": (sae - word_line) * 1e9,
-                     "trip_split_mv": difference("v(blb0)", "v(bl0)", trip) * 1e3,
-                     "bit_line_split_mv": difference("v(blb0)", "v(bl0)", sae) * 1e3,
-                     "data_line_split_mv": difference("v(dlb)", "v(dl)", sae) * 1e3,
+                     "replica_trip_ns": (trip - word_line) * 1e9, "sae_ns": (sae - word_line) * 1e9,
+                     "trip_split_mv": difference(bit_line_bar, bit_line, trip) * 1e3,
+                     "bit_line_split_mv": difference(bit_line_bar, bit_line, sae) * 1e3,
+                     "data_line_split_mv": difference(data_line_bar, data_line, sae) * 1e3,
                      "read_correct": int(got == expected)})
     return rows
 
@@ -494,79 +660,103 @@ def main():
         except ValueError:
             raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
+        # nominal block runs
         run(folder, "word_line", word_line_deck(header, netlist))
-        rise = word_line_rise(folder, vdd)
+        rise, replica_rise, replica_lag = word_line_rise(folder, vdd)
         run(folder, "sweeps", sweep_deck(header, netlist, vdd))
         cell_current, mux = cell_parameters(folder, vdd)
         log = run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
-        names = [f"c_{node}_{n}" for node in ("bl", "dl") for n in range(len(CAPACITANCE_LEVELS))]
+        names = [f"c_{node}_{n}" for node in ("bl", "dl", "rbl", "rdl") for n in range(len(CAPACITANCE_LEVELS))]
         found = figures(log, names, "capacitance run")
-        bit_line = float(np.mean([found[name] for name in names if name.startswith("c_bl")]))
-        data_line = float(np.mean([found[name] for name in names if name.startswith("c_dl")]))
-
-        spread_header = mismatch_header(header, folder)
-        current_sigma, _ = cell_spread(run(folder, "cell_spread", cell_spread_deck(spread_header, netlist)))
-        lines, steps = offset_deck(spread_header, netlist, vdd)
-        run(folder, "offset", lines)
-        offset_mean, offset_sigma, _ = latch_spread(folder, vdd, steps)
-
+        bit_line, data_line, replica_bit_line, replica_data_line = (
+            float(np.mean([found[f"c_{node}_{n}"] for n in range(len(CAPACITANCE_LEVELS))]))
+            for node in ("bl", "dl", "rbl", "rdl"))
         noise_log = run(folder, "noise", noise_deck(header, netlist, vdd))
         noise, band_edge = noise_figures(folder, noise_log, vdd)
 
-        # the replica's slope at VDD/2 sets the ramp of the trip detector's block run
-        draft = model.Corner({"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
-                              "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
-                              "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
-                              "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
-                              "latch_offset_mean": offset_mean, "latch_offset_sigma": offset_sigma,
-                              "latch_noise_rms": noise})
-        slope = model.replica_slope(draft)
-        lines, steps = nominal_deck(header, netlist, vdd, slope)
-        run(folder, "nominal", lines)
-        drawn_offset, trips, delays = nominal_figures(folder, vdd, steps)
+        # mismatch samples of the cell and the latch
+        spread_header = mismatch_header(header, folder)
+        run(folder, "cell_spread", cell_spread_deck(spread_header, netlist, vdd))
+        spread = cell_spread(folder, vdd)
+        lines, steps = offset_deck(spread_header, netlist, vdd)
+        run(folder, "offset", lines)
+        offset_mean, offset_sigma, hysteresis, _ = latch_spread(folder, vdd, steps)
 
+        # the model's replica bit line drives the trip detector's block runs
         parameters = {"vdd": vdd, "temperature": temperature, "cell_current": cell_current,
-                      "word_line_rise": rise, "cell_current_sigma": current_sigma, "mux_conductance": mux,
-                      "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
-                      "replica_cells": REPLICA_CELLS, "trip_delay": float(np.mean(trips)), "sae_delay": delays,
-                      "latch_offset_mean": drawn_offset + offset_mean, "latch_offset_sigma": offset_sigma,
-                      "latch_noise_rms": noise}
+                      "cell_current_spread": spread, "word_line_rise": rise,
+                      "replica_word_line_rise": replica_rise, "replica_word_line_lag": replica_lag,
+                      "mux_conductance": mux, "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
+                      "replica_bit_line_capacitance": replica_bit_line,
+                      "replica_data_line_capacitance": replica_data_line, "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
+                      "timing_sigma": [0.0] * model.CODES, "latch_offset_mean": offset_mean,
+                      "latch_offset_sigma": offset_sigma, "latch_hysteresis": hysteresis,
+                      "latch_noise_estimate_rms": noise}
+        wave = model.replica_wave(model.Corner(parameters))
+        lines, steps = nominal_deck(header, netlist, vdd, wave)
+        run(folder, "nominal", lines)
+        drawn_offset, schematic_offset, trips, delays = nominal_figures(folder, vdd, steps)
+        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, wave))
+        timing_sigma = timing_spread(folder, vdd)
+
+        parameters.update({"trip_delay": float(np.mean(trips)), "sae_delay": delays, "timing_sigma": timing_sigma,
+                           "latch_offset_mean": drawn_offset + offset_mean})
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         corner = model.Corner(parameters)
         predicted = model.predict(corner)
+        for line in model.report(corner):
+            print(line, file=sys.stderr)
 
         run(folder, "read_path", read_path_deck(header, netlist, vdd))
         measured = read_path_figures(folder, vdd)
 
         for p, m in zip(predicted, measured):
             c = p["code"]
-            print(f"code {c}: model replica {p['replica_half_ns']:.4f} ns, SAE {p['sae_ns']:.4f} ns, "
+            print(f"code {c}: model trip {p['replica_trip_ns']:.4f} ns, SAE {p['sae_ns']:.4f} ns, "
                   f"split {p['bit_line_split_mv']:.1f} mV at the bit line, {p['data_line_split_mv']:.1f} mV "
-                  f"at the data line; transistors replica {m['replica_half_ns']:.4f} ns, SAE {m['sae_ns']:.4f} ns, "
+                  f"at the data line; transistors trip {m['replica_trip_ns']:.4f} ns, SAE {m['sae_ns']:.4f} ns, "
                   f"split {m['bit_line_split_mv']:.1f} mV and {m['data_line_split_mv']:.1f} mV", file=sys.stderr)
             print(f"split_model_c{c}_mv = {p['bit_line_split_mv']:.6g}")
             print(f"split_transistor_c{c}_mv = {m['bit_line_split_mv']:.6g}")
             print(f"data_split_model_c{c}_mv = {p['data_line_split_mv']:.6g}")
             print(f"data_split_transistor_c{c}_mv = {m['data_line_split_mv']:.6g}")
-            print(f"failure_log10_c{c} = {p['failure_log10']:.6g}")
+            print(f"sae_model_c{c}_ns = {p['sae_ns']:.6g}")
+            print(f"sae_transistor_c{c}_ns = {m['sae_ns']:.6g}")
+            print(f"weakest_split_c{c}_mv = {p['weakest_split_mv']:.6g}")
+            print(f"margin_sigma_c{c} = {p['margin_sigma']:.6g}")
+            print(f"die_failure_fitted_c{c} = {p['die_failure_fitted']:.6g}")
+            print(f"die_failure_bound_c{c} = {p['die_failure_bound']:.6g}")
         print(f"word_line_rise_ps = {rise * 1e12:.6g}")
+        print(f"replica_word_line_lag_ps = {replica_lag * 1e12:.6g}")
         print(f"bit_line_ff = {bit_line * 1e15:.6g}")
         print(f"data_line_ff = {data_line * 1e15:.6g}")
+        print(f"replica_bit_line_ff = {replica_bit_line * 1e15:.6g}")
+        print(f"replica_data_line_ff = {replica_data_line * 1e15:.6g}")
         print(f"cell_current_ua = {cell_current['amps'][-1][-1] * 1e6:.6g}")
-        print(f"cell_current_sigma_pct = {current_sigma * 100:.6g}")
+        print(f"cell_current_sigma_vdd_pct = {spread['relative'][-1][-1] * 100:.6g}")
+        print(f"cell_current_sigma_max_pct = {max(max(row) for row in spread['relative']) * 100:.6g}")
+        print(f"replica_sigma_ps = {model.replica_sigma(corner) * 1e12:.6g}")
+        print(f"timing_sigma_max_ps = {max(timing_sigma) * 1e12:.6g}")
+        print(f"sae_sigma_max_ps = {max(model.path_sigma(corner)) * 1e12:.6g}")
+        print(f"offset_schematic_mv = {schematic_offset * 1e3:.6g}")
         print(f"offset_drawn_mv = {drawn_offset * 1e3:.6g}")
         print(f"offset_mean_mv = {offset_mean * 1e3:.6g}")
         print(f"offset_sigma_mv = {offset_sigma * 1e3:.6g}")
+        print(f"offset_hysteresis_mv = {hysteresis * 1e3:.6g}")
         print(f"noise_estimate_mv = {noise * 1e3:.6g}")
         print(f"noise_band_ghz = {band_edge * 1e-9:.6g}")
-        needed = model.required_split(corner)
-        margins = [p["data_line_split_mv"] - needed * 1e3 for p in predicted]
+        needed = model.latch_need(corner)
+        margins = [p["weakest_split_mv"] - needed * 1e3 for p in predicted]
         shipped = trim.shipped_code([margin >= 0 for margin in margins])
         print(f"required_split_mv = {needed * 1e3:.6g}")
-        print(f"margin_6sigma_mv = {min(margins):.6g}")
+        print(f"margin_die_mv = {min(margins):.6g}")
+        print(f"margin_die_sigma = {min(p['margin_sigma'] for p in predicted):.6g}")
         print(f"shipped_code = {shipped}")
-        print(f"failure_log10_shipped = {predicted[shipped]['failure_log10']:.6g}")
+        print(f"die_failure_fitted_shipped = {predicted[shipped]['die_failure_fitted']:.6g}")
+        print(f"die_failure_bound_shipped = {predicted[shipped]['die_failure_bound']:.6g}")
         print(f"reads_correct = {sum(m['read_correct'] for m in measured)}")
+        print(f"replica_error_pct = {model.error_pct([p['replica_trip_ns'] for p in predicted], [m['replica_trip_ns'] for m in measured], 'replica trip'):.6g}")
+        print(f"sae_error_pct = {model.error_pct([p['sae_ns'] for p in predicted], [m['sae_ns'] for m in measured], 'SAE time'):.6g}")
         print(f"data_split_error_pct = {model.split_error_pct([p['data_line_split_mv'] for p in predicted], [m['data_line_split_mv'] for m in measured]):.6g}")
         print(f"split_error_pct = {model.split_error_pct([p['bit_line_split_mv'] for p in predicted], [m['bit_line_split_mv'] for m in measured]):.6g}")
     except MeasureError as error:

@@ -6,7 +6,7 @@ SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
 # signoff starts the post scripts with python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists generated test layout checkerboard check crossings trim-guard datasheet-plots timing write-waveform clean
+.PHONY: all setup netlists generated test layout extracted checkerboard check crossings trim-guard datasheet-plots timing write-waveform clean
 
 all: check
 
@@ -47,17 +47,25 @@ build/layout/replica.gds: layout/row_decoder.tcl layout/column.tcl
 build/layout/array.gds: build/layout/row_decoder.gds build/layout/replica.gds build/layout/slice.gds \
     build/layout/column.gds layout/column.tcl
 
+# The macro's benches run the array from Magic's extraction with parallel fingers merged and small
+# couplings grounded, which the array's own sign-off checks against its full extraction.
+extracted: build/extracted/array_reduced.spice
+
+build/extracted/array_reduced.spice: build/layout/array.gds | setup
+	signoff extract signoff/array.toml array
+	python3 -m reveille.parasitics build/extracted/array.spice $@
+
 test: setup
 	python3 -m unittest discover -s tests -t .
 
-checkerboard: netlists
+checkerboard: netlists extracted
 	signoff sim signoff/reveille.toml checkerboard --corner tt_027C_1v80
 	python3 scripts/plot_checkerboard.py --corner tt_027C_1v80 \
 	    build/signoff/reveille.sim.checkerboard/spec/checkerboard/tt_027C_1v80/checkerboard.txt \
 	    doc/checkerboard_tt.png
 
 # the run times are printed even when a sign-off fails, and then the target fails
-check: generated test layout
+check: generated test layout extracted
 	@status=0; start=$$(date +%s); \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -1,4 +1,4 @@
-"""Wiring capacitance of the extracted slice's matched nets, from its parasitic netlist."""
+"""Wiring capacitance of extracted nets, the slice's matched pairs or any nets named, from a parasitic netlist."""
 
 import argparse
 import math
@@ -74,10 +74,35 @@ def report(capacitors):
     return rows, worst
 
 
+def named(capacitors, nets):
+    """(net, to ground, coupling) of each net named."""
+    rows = []
+    for net in nets:
+        if not any(net in (a, b) for a, b, _ in capacitors):
+            raise MeasureError(f"the netlist has no capacitor on {net}")
+        rows.append((net, *net_totals(capacitors, net)))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=pathlib.Path)
+    parser.add_argument("--nets", nargs="+", help="print these nets' totals in place of the slice's pairs")
     args = parser.parse_args(argv)
+    if args.nets:
+        try:
+            rows = named(read_capacitors(args.netlist.read_text().splitlines()), [n.upper() for n in args.nets])
+        except OSError as error:
+            print(f"capacitance: cannot read {args.netlist}: {error.strerror}", file=sys.stderr)
+            return 1
+        except MeasureError as error:
+            print(f"capacitance: {args.netlist}: {error}", file=sys.stderr)
+            return 1
+        print(f"extracted wiring capacitance of {args.netlist.stem}'s nets (fF):")
+        print(f"{'net':14} {'to VSS':>8} {'coupling':>9} {'total':>8}")
+        for net, ground, coupling in rows:
+            print(f"{net:14} {ground * 1e15:8.3f} {coupling * 1e15:9.3f} {(ground + coupling) * 1e15:8.3f}")
+        return 0
     try:
         lines = args.netlist.read_text().splitlines()
         rows, pairs = report(read_capacitors(lines))

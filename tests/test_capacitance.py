@@ -1,7 +1,7 @@
 import pathlib
 import unittest
 
-from reveille.capacitance import farads, main, mismatch, net_totals, read_capacitors, report
+from reveille.capacitance import farads, main, mismatch, named, net_totals, read_capacitors, report
 from reveille.waveform import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -58,6 +58,17 @@ class CapacitanceTest(unittest.TestCase):
 
     def test_unmatched_pair_exits_nonzero(self):
         self.assertEqual(main([str(CASES / "slice_pairs.spice")]), 1)
+
+    def test_named_nets_in_the_order_given(self):
+        rows = named(case_capacitors(), ["DL", "BL"])
+        self.assertEqual([row[0] for row in rows], ["DL", "BL"])
+        self.assertAlmostEqual(rows[1][1], 3e-15, delta=1e-19)
+        self.assertAlmostEqual(rows[1][2], 2e-15, delta=1e-19)
+
+    def test_named_net_without_capacitor_fails(self):
+        with self.assertRaises(MeasureError):
+            named(case_capacitors(), ["WL7"])
+        self.assertEqual(main([str(CASES / "slice_pairs.spice"), "--nets", "WL7"]), 1)
 
     def test_missing_file_exits_nonzero(self):
         self.assertEqual(main([str(CASES / "no_such_netlist.spice")]), 1)

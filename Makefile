@@ -6,7 +6,7 @@ SIGNOFF_OUTPUTS = $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
 # signoff starts the post scripts with python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists generated test layout extracted checkerboard check crossings trim-guard datasheet-plots timing write-waveform clean
+.PHONY: all setup netlists generated test layout extracted checkerboard check crossings trim-guard datasheet-plots timing write-waveform layout-plots clean
 
 all: check
 
@@ -117,6 +117,11 @@ write-waveform: netlists layout
 	python3 scripts/plot_write.py doc/write_precharge.png \
 	    ss_n40C_1v62=$(WRITE_OUT)/spec/power/ss_n40C_1v62/power.txt \
 	    ff_085C_1v98=$(WRITE_OUT)/spec/power/ff_085C_1v98/power.txt
+
+# pictures of the drawn array and slice for the datasheet, outside CI
+layout-plots: layout setup
+	python3 scripts/plot_layout.py build/layout/array.gds doc/array_layout.png --title "array (layout/array.tcl)" --width 9
+	python3 scripts/plot_layout.py build/layout/slice.gds doc/slice_layout.png --title "slice (layout/slice.tcl)" --width 5
 
 # the datasheet's curves from the last full sign-off run, outside CI
 datasheet-plots: setup

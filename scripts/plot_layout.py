@@ -76,7 +76,7 @@ def main(argv=None):
     axis.set_title(f"{args.title}, {box.width():.2f} um by {box.height():.2f} um")
     axis.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8)
     figure.tight_layout()
-    figure.savefig(args.png, dpi=110)
+    figure.savefig(args.png, dpi=110, bbox_inches="tight")
     return 0
 
 

@@ -147,15 +147,16 @@ every input 1 ns after the rising edge and hold CLK high for 10 ns.
    * - Setup of CE, WE, A and D to CLK rising
      - t_SU
      - 0.5 ns min
-     - Worst 0.124 ns at ss_n40C_1v62 and 0.053 ns at ff_085C_1v98, both for CE rising
+     - Worst 0.103 ns at ss_n40C_1v62 and 0.033 ns at ff_085C_1v98, both for CE rising
    * - Hold of CE, WE, A and D after CLK rising
      - t_H
      - 0.6 ns min
      - Worst 0.340 ns at ss_n40C_1v62 and 0.192 ns at ff_085C_1v98, for falling inputs
    * - CLK high of a write
      - t_CKHW
-     - 0.5 ns min
-     - 0.175 ns at ss_n40C_1v62, 0.114 ns at ff_085C_1v98, 0.177 ns at fs_n40C_1v62
+     - 0.8 ns min
+     - 0.415 ns at ss_n40C_1v62, 0.258 ns at ff_085C_1v98, 0.380 ns at fs_n40C_1v62, since WDEN
+       waits for PRE_B
    * - CLK high of a read
      - t_CKHR
      - not characterised

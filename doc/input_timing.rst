@@ -90,10 +90,9 @@ within 1 ps of a run held to 50 ps steps.
 Results
 -------
 
-Every figure below was printed by one ``make timing`` run on the sources committed as 94d51cf,
-taken before the benches' reading of signoff's environment moved into ``reveille/signoff_run.py``,
-which changed no deck. All figures come from the schematic of
-the control block with the loads above, on nominal devices.
+Every figure below was printed by one ``make timing`` run on the sources committed as bc8682f,
+in which WDEN waits for PRE_B and the hold check of D watches the write driver's gates. All
+figures come from the schematic of the control block with the loads above, on nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +104,8 @@ the control block with the loads above, on nominal devices.
      - fs_n40C_1v62
    * - Setup, CE rise
      - input_timing
-     - 0.124
-     - 0.053
+     - 0.103
+     - 0.033
      -
    * - Setup, CE fall
      - input_timing
@@ -115,13 +114,13 @@ the control block with the loads above, on nominal devices.
      -
    * - Setup, WE rise
      - input_timing
-     - -0.080
-     - -0.068
+     - -0.120
+     - -0.107
      -
    * - Setup, WE fall
      - input_timing
-     - -0.239
-     - -0.133
+     - -0.319
+     - -0.173
      -
    * - Setup, A[5:2] rise
      - input_timing
@@ -135,28 +134,28 @@ the control block with the loads above, on nominal devices.
      -
    * - Setup, A[1:0] rise
      - input_timing
-     - -0.080
+     - -0.100
      - -0.087
      -
    * - Setup, A[1:0] fall
      - input_timing
-     - -0.258
-     - -0.133
+     - -0.299
+     - -0.153
      -
    * - Setup, D rise
      - input_timing
-     - -0.100
+     - -0.120
      - -0.107
      -
    * - Setup, D fall
      - input_timing
-     - -0.299
+     - -0.319
      - -0.172
      -
    * - Setup, worst (``setup_ns``)
      - input_timing
-     - 0.124
-     - 0.053
+     - 0.103
+     - 0.033
      -
    * - Hold, CE rise
      - input_timing
@@ -215,13 +214,13 @@ the control block with the loads above, on nominal devices.
      -
    * - Least CLK high of a write (``write_clk_high_ns``)
      - write_time
-     - 0.175
-     - 0.114
-     - 0.177
+     - 0.415
+     - 0.258
+     - 0.380
    * - Word line below 10 % of VDD to the latches reopening (``reopen_after_word_line_ns``)
      - input_timing
-     - 0.123
-     - 0.045
+     - 0.115
+     - 0.044
      -
 
 The printed names are ``setup_GROUP_DIRECTION_ns`` and ``hold_GROUP_DIRECTION_ns``, with the
@@ -258,22 +257,22 @@ gate, the wire loads of the drawn control block, and the 20 ps step of the searc
      - Margin (ns)
      - Datasheet value (ns)
    * - Setup of CE, WE, A and D to CLK rising, least
-     - 0.124
-     - 0.376
+     - 0.103
+     - 0.397
      - 0.5
    * - Hold of CE, WE, A and D after CLK rising, least
      - 0.340
      - 0.260
      - 0.6
    * - CLK high in a write, least
-     - 0.177
-     - 0.323
-     - 0.5
+     - 0.415
+     - 0.385
+     - 0.8
 
 The macro benches change every input a half cycle ahead of the edge and hold it for 1 ns after
 it. The half-cycle setup at 50 MHz is 10 ns, 9.5 ns above the datasheet value, and the 1 ns hold
 is 0.4 ns above the datasheet value and 0.66 ns above the worst figure, so the macro benches
-never run near the limits given here. Their 10 ns of CLK high is likewise far from the 0.18 ns
+never run near the limits given here. Their 10 ns of CLK high is likewise far from the 0.42 ns
 that a write needs.
 
 The least CLK high of a read was not measured. A read's word line also ends when CLK falls, so

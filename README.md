@@ -128,11 +128,12 @@ its guard code up fails, and a log without the checkerboard's 64 reads at every 
 judged. It exits 0 for a shipped die, 1 for a rejected die and 2 for a log that cannot be judged
 (datasheet, section Trim).
 
-The March C- controller passes the clean macro model and flags each of five planted model faults
-at the first word that March C- must find. It routes on sky130hd at 50 MHz with no violation,
-3.62 ns of setup slack and 0.18 ns of hold slack at the library's slow and fast corners with a
-5 % derate. The control block's worst setup is 0.12 ns and worst hold 0.34 ns at ss_n40C_1v62,
-and a write needs 0.18 ns of CLK high (`make timing`, doc/input_timing.rst).
+The March C- controller passes the clean macro model and flags each of six planted model faults
+at the first word that March C- must find, one of them seen only by its last element. It routes
+on sky130hd at 50 MHz with no violation, 3.62 ns of setup slack and 0.18 ns of hold slack at the
+library's slow and fast corners with a 5 % derate. The control block's worst setup is 0.10 ns and
+worst hold 0.34 ns at ss_n40C_1v62, and a write needs 0.42 ns of CLK high, since WDEN now waits
+for PRE_B (`make timing` on bc8682f, schematic, doc/input_timing.rst).
 
 ### Access path at the first read
 

@@ -205,3 +205,116 @@ whose figures the README's results give.
        fall, and the cost is in the supply current, 98.5 uA against 150 uA. Gating WDEN with
        PRE_B would remove it.
      - ``checkerboard`` waveform of the write of word 1 at ss_n40C_1v62, ``power`` at tt.
+
+Review before the array was drawn
+---------------------------------
+
+The landed design was measured on a clean clone of fcd44bd before the array and the macro were
+drawn: the slice was built and extracted, the self-test controller ran against a fault memory
+written for the review, and the read model and the trim procedure ran on made-up inputs. The
+plan for the layout, the model and the CI budget was revised from those findings. Where a row
+names a run without a commit, it is the clean-clone ``make check`` whose figures the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drawn cell did not tile. Its word line was one 5.3 um poly segment with one contact,
+       about 1.5 kohm to the far access gate and no metal strap, and its VDDP strap landed where
+       an abutting column's VSS strap goes.
+     - serious
+     - The cell is redrawn (``layout/bitcell.tcl``) with a metal1 word-line strap contacted in
+       every cell and BL, BLB, VDDA and VSS on metal2 lines that continue by abutment.
+     - LVS of the array as one block (``array`` sign-off), in which each word line is one net
+       from its driver to the last column. The tile of four columns by six rows that ``make
+       layout`` draws extracts each word line and bit line as one net.
+   * - The cell was 7.4 by 1.8 um, 13.32 um2, with its devices along the word line, a tap in
+       every cell and twice the minimum gate pitch.
+     - moderate
+     - 4.42 by 1.20 um, 5.304 um2, diffusions parallel to the bit lines, contacts shared with the
+       mirrored neighbours and taps in tap rows (``doc/bitcell_layout.rst``).
+     - ``make check`` prints the tile's pitch from its drawn edges.
+   * - Q on local interconnect and QB on metal1 differed by 19 % in wiring capacitance, and the
+       word line coupled 0.019 fF into BL against 0.011 fF into BLB.
+     - moderate
+     - The cell's right half is its left half turned about the centre, so Q and QB, BL and BLB
+       and both access gates are images of each other.
+     - ``make check`` prints the extracted tile: Q and QB within 0.01 %, the word line's coupling
+       into BL and BLB within 0.01 %.
+   * - The input pair A A B B B B A A put its A fingers 1.1 to 1.8 um from the diffusion ends
+       and its B fingers 2.6 to 3.4 um, about 3 mV of offset through the kit's stress
+       parameters, which a capacitance-only extraction cannot show.
+     - moderate
+     - The pair is A B B A in two mirrored diffusions, A B and B A, with TAIL outside and dummies
+       on TAIL. A B B A B A A B in two-finger letters would need fingers of 0.375 um, under the
+       kit's 0.42 um.
+     - ``layout/slice.tcl`` prints each letter's distances: A and B both sit 1.085, 1.845, 2.605
+       and 3.365 um from one end, a mean of 2.225 um each. XA and XB match within 0.3 % in the
+       slice's extraction (``make check``).
+   * - Drawn with the plain cell, the replica column sits under the word-line straps, so a read
+       of row r turns on one replica cell and RBL never trips on the twelve rows without an
+       active one.
+     - serious
+     - The replica's cells are a variant with no word-line contact. A vertical RWL on metal3
+       ties the four active cells' gates, and twelve load cells with their bit-line contacts left
+       out sit in a load row above the precharge, driven from the decoder's slot.
+     - LVS of the array against ``circuits/replica.spice``, ``array_rw`` and the checkerboard on
+       the extracted array at every corner, and the planted fault
+       ``replica_word_line_contact``, which LVS catches.
+   * - Taps only at the array's ends meet the 15 um that signoff's DRC checks, but not the 6 um
+       that the kit applies outside its LOWTAPDENSITY marker.
+     - serious
+     - Tap rows at both ends and between rows 7 and 8, in every column, the replica and the
+       decoder, and a well tap beside the slice's data inverter.
+     - ``scripts/tap_distance.py``, run by ``make check``, prints each drawn block's largest
+       distance from a diffusion to a tap of its own well. The row ``tap_distance_6um`` in
+       ``signoff/pending`` says what it stands in for.
+   * - CI's run time depends on the machine, so the ceiling of 11,000 s could not be read on a
+       slower machine of the same kind.
+     - serious
+     - The budget is a ratio to fcd44bd on the same machine, and ``make check`` prints the sum
+       and the wall time. Each new extraction was timed on a short run first.
+     - README, Run time.
+   * - The model bench's standalone column, replica and decoder would run from schematic with no
+       wiring once the array replaces the slice.
+     - moderate
+     - The model's read path instantiates the array, which comes from its extraction.
+     - ``model`` bench rows ``model_replica_trip``, ``model_sae_time`` and ``model_data_split``.
+   * - The failure figure was a Gaussian tail read 14 to 25 sigma out, for one random cell with
+       the latch offset drawn afresh on every read.
+     - serious
+     - Die-level statistics: the weakest of 512 half-cells, each latch's offset fixed for the
+       die, both polarities, the cell-current spread over 28 bias points, the replica path's
+       spread from samples, and a bound past 6 sigma.
+     - ``model`` bench at every corner, ``tests/test_model.py``.
+   * - The trim procedure shipped a die whose longer codes fail, accepted a log with one read
+       per code, gave a traceback on a non-UTF-8 byte and exited 1 for a rejected die and for an
+       unreadable file alike.
+     - moderate
+     - Any failing code at or above the shipped one rejects the die, the log must hold the 64
+       reads of the checkerboard at every code, and an unusable log exits 2 with one line.
+     - ``tests/test_trim.py``, one case each.
+   * - WDEN rose about 0.2 ns before PRE_B ended the precharge, so every write's driver fought
+       the precharge devices.
+     - minor
+     - WDEN is gated by PRE_B through two inverters. Gated directly it still rose 4 ps early at
+       ff_085C_1v98 (``doc/failures/write_enable_after_precharge.rst``).
+     - ``power`` bench prints ``write_gap_ns``, from PRE_B at 90 % to WDEN at 10 %: 0.142 ns at
+       ss_n40C_1v62 and 0.062 ns at ff_085C_1v98 (commit c52d285, slices extracted), against
+       -0.243 and -0.162 ns before. ``doc/write_precharge.png`` shows the first write at both.
+   * - An off-by-one in the self-test's compare pipeline shows only on a fault that March C-
+       first sees in its last element, and the bench had none.
+     - minor
+     - The bench carries a coupling fault in which the w0 of word 29 sets bit 2 of word 35, which
+       only the last element's r0 sees.
+     - ``bist`` bench, case ``late_coupling``, which the controller flags at word 35 bit 2 in
+       both runs.
+   * - The shipped Python put ``scripts/`` on ``sys.path`` to import the bench generator's deck
+       helpers.
+     - minor
+     - The helpers live in ``reveille/deck.py``, which the generator imports.
+     - ``tests/test_decks.py`` checks that no module of ``reveille/`` touches ``sys.path``.

@@ -13,7 +13,7 @@ import sys
 
 GROUND = "VSS"
 # A coupling below this is split into one capacitor to ground at each of its nets.
-THRESHOLD = 0.1e-15
+THRESHOLD = 0.01e-15
 
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)[fF]?$")

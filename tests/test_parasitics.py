@@ -6,7 +6,7 @@ from reveille.parasitics import NetlistError
 NETLIST = """* block
 .subckt block A B C VSS
 X0 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-C0 A B 0.05f
+C0 A B 0.005f
 C1 A C 2e-16
 C2 B VSS 1e-15
 C3 C
@@ -74,18 +74,18 @@ class Reduce(unittest.TestCase):
         found = capacitors(text)
         self.assertEqual((kept, grounded), (1, 1))
         self.assertAlmostEqual(found[("A", "C")], 2e-16)
-        self.assertAlmostEqual(found[("A", "VSS")], 0.05e-15)
-        self.assertAlmostEqual(found[("B", "VSS")], 1.05e-15)
+        self.assertAlmostEqual(found[("A", "VSS")], 0.005e-15)
+        self.assertAlmostEqual(found[("B", "VSS")], 1.005e-15)
         self.assertAlmostEqual(found[("C", "VSS")], 3e-15)
         self.assertNotIn(("A", "B"), found)
-        self.assertAlmostEqual(before, 4.25e-15)
-        self.assertAlmostEqual(after, 4.30e-15)
+        self.assertAlmostEqual(before, 4.205e-15)
+        self.assertAlmostEqual(after, 4.21e-15)
 
     def test_threshold_keeps_couplings_at_or_above_it(self):
-        text, found = parasitics.reduce(NETLIST, threshold=0.01e-15)
+        text, found = parasitics.reduce(NETLIST, threshold=0.001e-15)
         kept, grounded = found.kept, found.grounded
         self.assertEqual((kept, grounded), (2, 0))
-        self.assertAlmostEqual(capacitors(text)[("A", "B")], 0.05e-15)
+        self.assertAlmostEqual(capacitors(text)[("A", "B")], 0.005e-15)
 
     def test_devices_and_subcircuit_lines_stay_in_order(self):
         text, _ = parasitics.reduce(NETLIST)

@@ -72,6 +72,8 @@ check: generated test layout extracted
 	done; \
 	python3 scripts/bench_times.py $(SIGNOFF_OUTPUTS) || status=1; \
 	python3 -m reveille.capacitance build/signoff/slice/netlists/slice.spice || status=1; \
+	python3 -m reveille.capacitance build/extracted/array.spice \
+	    --nets WL0 WL15 BL0 BLB0 BL15 XREPLICA_RBL XREPLICA_RWL DL0 SAE || status=1; \
 	python3 -m reveille.tile build/layout/tile/tile.spice || status=1; \
 	python3 scripts/tap_distance.py $(LAYOUT_GDS) || status=1; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

@@ -1177,12 +1177,47 @@ the cross-coupled pairs and the precharge devices add their own mismatch. A die 
 needs 111 to 139 mV at its worst latch, against 0.92 V or more that its weakest cell keeps at
 SAE at every code.
 
+Layout
+------
+
+The array is drawn by the Magic scripts in ``layout/`` and assembled by abutment in
+``layout/array.tcl``: the row decoder, the replica column with its load row, and sixteen columns
+whose every fourth is a slice with its bit group's write driver and sense latch below. It is DRC
+and LVS clean as one block and every macro figure below is simulated with the array from its
+capacitance-only extraction. The figures in this section come from the layout at commit 36c9f88.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bit cell
+     - 4.42 um by 1.20 um, 5.304 um2
+   * - Array
+     - 101.45 um by 67.17 um, 6,814.6 um2
+   * - Cells' share of the array
+     - 1,357.8 um2, 19.9 %
+   * - Largest diffusion-to-tap distance, own well
+     - 5.57 um (limit 6 um)
+   * - Word line, wiring
+     - 24.6 fF
+   * - Replica word line, wiring
+     - 22.8 fF
+   * - Bit line, wiring
+     - 7.2 fF
+   * - Replica bit line, wiring
+     - 9.3 fF
+
+The macro's benches take the extraction with the decoder's parallel fingers merged and couplings
+under 0.01 fF grounded at both nets, which moved the rising edges of RBL_TRIP, SAE and Q by at most
+10 ps on the trim bench at ss_n40C_1v62 against the full extraction.
+
 Curves
 ------
 
 Each curve below was drawn by ``make datasheet-plots`` (``scripts/plot_datasheet.py``) from the
-runs of the clean-clone ``make check`` named above. The slice layout was drawn from the GDS that
-``make layout`` builds.
+runs of the clean-clone ``make check`` named above. The layout pictures were drawn by
+``make layout-plots`` (``scripts/plot_layout.py``) from the GDS that ``make layout`` builds.
 
 .. figure:: butterfly_sf.png
 
@@ -1210,7 +1245,17 @@ runs of the clean-clone ``make check`` named above. The slice layout was drawn f
    Wake-up at ss_n40C_1v62 from the retention state, PD falling to Q of the first read (macro,
    ``wake`` bench).
 
+.. figure:: array_layout.png
+
+   The array, 101.45 um by 67.17 um, assembled by ``layout/array.tcl``.
+
 .. figure:: slice_layout.png
 
    The column slice, 17.68 um by 62.22 um, drawn by ``layout/slice.tcl`` on the column of
    ``layout/column.tcl``.
+
+.. figure:: write_precharge.png
+
+   The first write of the ``power`` bench at ss_n40C_1v62 and ff_085C_1v98: WDEN rises after
+   PRE_B has turned the precharge off (``make write-waveform`` on commit c52d285, slices
+   extracted, the rest schematic).

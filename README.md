@@ -147,17 +147,48 @@ previous one.
 | Word line to replica bit line at VDD/2 | 0.60 | 0.05 | 0.09 | 0.04 | 0.06 | 0.08 |
 | Replica bit line to SAE, code 1 | 0.60 | 0.37 | 0.51 | 0.29 | 0.44 | 0.41 |
 
-### Slice layout
+### Layout
 
-The bit cell, the column and the slice are drawn by Magic scripts in `layout/`. `bitcell.tcl`
-holds the device procedures, the cell and the tap row, `column.tcl` the column and `slice.tcl`
-the slice; `tile.tcl` draws four columns of six rows with their tap rows, runs Magic's DRC on
-them and extracts them (doc/bitcell_layout.rst). The column is 16 cells in two groups of eight
-between three tap rows, with the precharge and equaliser above and the mux leg below. The slice
-is one column with the write driver and sense latch below it, spanning the bit group's four
-column pitches, and rails under the four pitches carry each column's DL and DLB to them. The
-slice passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS with 159
-devices and 31 ports matched.
+The array is drawn whole by Magic scripts in `layout/`, one block a file, and assembled by
+abutment in `layout/array.tcl`: the row decoder on the left, the replica column beside it, then
+sixteen columns, of which every fourth is a slice whose write driver and sense latch span its
+bit group's four pitches below. `bitcell.tcl` holds the device procedures, the cell with its
+replica variants and the tap row. `column.tcl`, `slice.tcl`, `row_decoder.tcl` and `replica.tcl`
+draw the blocks, and `tile.tcl` draws four columns of six rows with their tap rows, runs Magic's
+DRC on them and extracts them (doc/bitcell_layout.rst). The word-line straps run in metal1 from
+each driver through every cell, and pass over the replica's cells, which have no word-line
+contact. A vertical RWL on metal3 ties the replica's four active cells to the twelve load cells
+in a row above the precharge, driven from the decoder's slot below it. The column selects run
+on metal3 straps over the slices' write drivers, and WDEN and SAE on metal3 across the four
+slices. Tap rows lie below row 0, between rows 7 and 8 and above row 15 in every column, the
+replica and the decoder.
+
+The array passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its
+schematic in LVS as one block, under its own configuration `signoff/array.toml`, whose bench
+`array_rw` writes both values through every bit group and reads them back with the sense
+timed by the replica, from the array's extraction at every corner. The planted fault
+`replica_word_line_contact` gives the replica's upper cells the plain word-line contact, which
+LVS catches. The slice keeps its own configuration and row.
+
+| Figure | Value |
+|---|---|
+| Bit cell | 4.42 um by 1.20 um, 5.304 um2 (column and row pitch) |
+| Array | 101.45 um by 67.17 um, 6,814.6 um2 (signoff's `array.area_um2`) |
+| Cells' share of the array | 256 cells, 1,357.8 um2, 19.9 % |
+| Slice | 17.68 um by 62.22 um drawn, signoff's `slice.area_um2` 1110.1 um2 |
+| Row decoder | 26.2 um by 46.1 um |
+| Tap row | 1.96 um high |
+| Largest diffusion-to-tap distance, own well | 5.57 um in the array, column, slice and replica, 5.21 um in the decoder, 3.17 um in the tile |
+
+`scripts/tap_distance.py` measures every diffusion's distance to the nearest tap of its own well
+(a well tap for diffusion inside the n-well, a substrate tap outside), because signoff's DRC
+checks the kit's 15 um latch-up distance, while a macro that may sit anywhere on a chip must keep
+6 um. The row `tap_distance_6um` in `signoff/pending` records it.
+
+The cell's right half is its left half turned 180 degrees about the centre, so Q and QB and the
+two bit lines are images of each other. `make check` prints the extracted tile: Q and QB carry
+0.6317 and 0.6316 fF of wiring (0.01 % apart) and the word line couples 0.0702 fF into BL and
+into BLB alike, against the 5 % and 10 % that the cell must keep.
 
 The sense latch's input pair is a row of two diffusions, A B and B A, so that the letters read
 A B B A about the row's centre. Each letter is two 0.75/0.4 um fingers around a shared drain
@@ -172,23 +203,11 @@ script prints each finger's distance from the ends of its diffusion.
 | A | 1.085, 1.845, 2.605, 3.365 | 3.365, 2.605, 1.845, 1.085 | 2.225, 2.225 |
 | B | 2.605, 3.365, 1.085, 1.845 | 1.845, 1.085, 3.365, 2.605 | 2.225, 2.225 |
 
-| Figure | Value |
-|---|---|
-| Slice | 17.68 um by 62.22 um drawn, 1100.0 um2; signoff's `slice.area_um2` 1110.1 |
-| Column | 4.42 um by 34.61 um from the mux leg's lower edge to the precharge's upper edge |
-| Bit cell | 4.42 um by 1.20 um, 5.304 um2, column pitch 4.42 um, row pitch 1.20 um |
-| Tap row | 1.96 um, below row 0, between rows 7 and 8 and above row 15 |
-| Largest diffusion-to-tap distance | 5.57 um in the column and the slice, 3.17 um in the tile |
+`make check` prints the extracted wiring capacitance of the slice's matched nets and of the
+array's lines, each net's capacitance to VSS and to every other net counted in full (device
+junctions and gates are not included).
 
-The twelve schematic columns keep the wire loads estimated before the column was drawn. Their
-word line carries 0.3 fF a column where the extracted slice has 1.33 fF, and their bit lines
-5.1 fF against the slice's 7.10 fF. The slice's DL and DLB include the rails across all four
-pitches of the group. `make check` prints the extracted wiring capacitance of the matched nets,
-each net's capacitance to VSS and to every other net counted in full (device junctions and gates
-are not included), the tile's figures and each drawn block's largest diffusion-to-tap distance
-(`scripts/tap_distance.py`).
-
-| Net | To VSS (fF) | Coupling (fF) | Total (fF) |
+| Net, slice's extraction | To VSS (fF) | Coupling (fF) | Total (fF) |
 |---|---|---|---|
 | BL | 2.835 | 4.268 | 7.103 |
 | BLB | 2.834 | 4.261 | 7.095 |
@@ -199,6 +218,31 @@ are not included), the tile's figures and each drawn block's largest diffusion-t
 
 BL and BLB differ by 0.10 %, DL and DLB by 2.22 % and XA and XB by 0.27 %, against the 5 % that
 the layout must keep.
+
+| Net, array's extraction | To VSS (fF) | Coupling (fF) | Total (fF) |
+|---|---|---|---|
+| Word line 0 | 5.331 | 19.249 | 24.580 |
+| Word line 15 | 7.368 | 17.199 | 24.567 |
+| Replica word line | 7.869 | 14.952 | 22.821 |
+| Bit line 0 | 2.828 | 4.381 | 7.209 |
+| Bit line 15 | 2.713 | 4.450 | 7.163 |
+| Replica bit line | 4.535 | 4.744 | 9.279 |
+| Data line of bit 0 | 2.044 | 10.205 | 12.249 |
+| SAE | 9.933 | 18.589 | 28.522 |
+
+The replica word line carries 93 % of a word line's wiring, and the replica bit line 29 % more
+than a bit line, since it also runs down to the trip inverter, which makes the trip later and
+the split at SAE larger. These figures come from the array's layout at commit 36c9f88.
+
+Every macro bench runs the array from its extraction. Magic's extraction of the array doubled
+the power bench's run time against fcd44bd, so `make extracted` merges the decoder's parallel
+fingers into single instances with a multiplier and grounds couplings under 0.01 fF at both
+nets, which keeps every net's total capacitance. On the trim bench at ss_n40C_1v62 this moved
+the rising edges of RBL_TRIP, SAE and Q by at most 3.2, 9.9 and 9.3 ps against the full
+extraction (doc/failures/array_extraction_cost.rst). The array's own configuration runs Magic's
+extraction as it is.
+
+![array layout](doc/array_layout.png)
 
 ![slice layout](doc/slice_layout.png)
 

@@ -84,38 +84,34 @@ def named(capacitors, nets):
     return rows
 
 
+def print_rows(title, rows):
+    print(title)
+    print(f"{'net':14} {'to VSS':>8} {'coupling':>9} {'total':>8}")
+    for net, ground, coupling in rows:
+        print(f"{net:14} {ground * 1e15:8.3f} {coupling * 1e15:9.3f} {(ground + coupling) * 1e15:8.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=pathlib.Path)
     parser.add_argument("--nets", nargs="+", help="print these nets' totals in place of the slice's pairs")
     args = parser.parse_args(argv)
-    if args.nets:
-        try:
-            rows = named(read_capacitors(args.netlist.read_text().splitlines()), [n.upper() for n in args.nets])
-        except OSError as error:
-            print(f"capacitance: cannot read {args.netlist}: {error.strerror}", file=sys.stderr)
-            return 1
-        except MeasureError as error:
-            print(f"capacitance: {args.netlist}: {error}", file=sys.stderr)
-            return 1
-        print(f"extracted wiring capacitance of {args.netlist.stem}'s nets (fF):")
-        print(f"{'net':14} {'to VSS':>8} {'coupling':>9} {'total':>8}")
-        for net, ground, coupling in rows:
-            print(f"{net:14} {ground * 1e15:8.3f} {coupling * 1e15:9.3f} {(ground + coupling) * 1e15:8.3f}")
-        return 0
     try:
-        lines = args.netlist.read_text().splitlines()
-        rows, pairs = report(read_capacitors(lines))
+        capacitors = read_capacitors(args.netlist.read_text().splitlines())
+        if args.nets:
+            rows, pairs = named(capacitors, [net.upper() for net in args.nets]), []
+        else:
+            rows, pairs = report(capacitors)
     except OSError as error:
         print(f"capacitance: cannot read {args.netlist}: {error.strerror}", file=sys.stderr)
         return 1
     except MeasureError as error:
         print(f"capacitance: {args.netlist}: {error}", file=sys.stderr)
         return 1
-    print("extracted wiring capacitance of the slice's matched nets (fF):")
-    print(f"{'net':12} {'to VSS':>8} {'coupling':>9} {'total':>8}")
-    for net, ground, coupling in rows:
-        print(f"{net:12} {ground * 1e15:8.3f} {coupling * 1e15:9.3f} {(ground + coupling) * 1e15:8.3f}")
+    if args.nets:
+        print_rows(f"extracted wiring capacitance of {args.netlist.stem}'s nets (fF):", rows)
+        return 0
+    print_rows("extracted wiring capacitance of the slice's matched nets (fF):", rows)
     failed = False
     for (first, second), share in pairs:
         verdict = "within" if share <= MATCH else "OUTSIDE"

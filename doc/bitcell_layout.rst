@@ -110,7 +110,7 @@ deck, run on the tile through signoff's drc check, sees every way two cells meet
 ``python3 -m reveille.tile build/layout/tile/tile.spice`` checks that each word line reaches both
 access gates of every column and each bit line every row, and measures the cell in row 1,
 column 1. ``python3 scripts/tap_distance.py`` gives each block's largest distance from a
-diffusion to a tap.
+diffusion to a tap of its own well.
 
 .. list-table::
    :header-rows: 1

@@ -46,6 +46,27 @@ def read_capacitors(lines):
     return found
 
 
+def subcircuit(lines, name):
+    """The lines of one subcircuit's body, from a netlist that may hold several."""
+    body, inside, found = [], False, 0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            if inside:
+                raise MeasureError(f"line {number}: a subcircuit opens inside {name}")
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            found += inside
+        elif words[:1] and words[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(line)
+    if inside:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    if found != 1:
+        raise MeasureError(f"the netlist holds {found} subcircuits named {name}, one expected")
+    return body
+
+
 def net_totals(capacitors, net):
     """Capacitance of a net to ground and to every other net, each counted in full."""
     to_ground = sum(value for a, b, value in capacitors if net in (a, b) and GROUND in (a, b))

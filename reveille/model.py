@@ -149,6 +149,9 @@ class Corner:
                                                          parameters["replica_bit_line_capacitance"])
             self.replica_data_line_capacitance = positive("replica_data_line_capacitance",
                                                           parameters["replica_data_line_capacitance"])
+            # share of the falling line's swing that the held line of its pair follows through coupling
+            self.bit_line_sag = relative_spread("bit_line_sag", parameters["bit_line_sag"])
+            self.data_line_sag = relative_spread("data_line_sag", parameters["data_line_sag"])
             self.replica_cells = int(positive("replica_cells", parameters["replica_cells"]))
             self.trip_delay = positive("trip_delay", parameters["trip_delay"])
             self.sae_delay = self.per_code("sae_delay", parameters["sae_delay"], positive)
@@ -309,17 +312,17 @@ def path_sigma(corner):
     return [math.hypot(replica, timing) for timing in corner.timing_sigma]
 
 
-def split_at(times, lines, vdd, when):
-    """VDD less each draw's line at the given time."""
-    return vdd - np.array([np.interp(when, times, lines[:, d]) for d in range(lines.shape[1])])
+def split_at(times, lines, vdd, when, sag):
+    """Each draw's split at the given time, the held line having followed the falling one by sag."""
+    return (1.0 - sag) * (vdd - np.array([np.interp(when, times, lines[:, d]) for d in range(lines.shape[1])]))
 
 
 def splits(corner, draw=0.0):
     """(bit-line split, data-line split) at SAE for each code, the precharged side held at VDD."""
     sense = sense_times(corner)
     times, bits, datas = trajectories(corner, [draw], max(sense))
-    return [(float(split_at(times, bits, corner.vdd, t)[0]), float(split_at(times, datas, corner.vdd, t)[0]))
-            for t in sense]
+    return [(float(split_at(times, bits, corner.vdd, t, corner.bit_line_sag)[0]),
+             float(split_at(times, datas, corner.vdd, t, corner.data_line_sag)[0])) for t in sense]
 
 
 def tail(z):
@@ -401,7 +404,7 @@ def die_failure(corner, sense=None, paths=None, curves=None):
     for code in range(CODES):
         die = 0.0
         for shift, weight in zip(draws, weights):
-            split = split_at(times, datas, corner.vdd, sense[code] + shift * paths[code])
+            split = split_at(times, datas, corner.vdd, sense[code] + shift * paths[code], corner.data_line_sag)
             margin = np.interp(weakest, draws, split) - allowance
             latch = float(np.sum(weakest_weights * (fitted_tail((margin - mean) / sigma)
                                                     + fitted_tail((margin + mean) / sigma))))
@@ -438,10 +441,10 @@ def predict(corner):
     bound = tail_bound()
     rows = []
     for code in range(CODES):
-        nominal_bit = split_at(times, bits, corner.vdd, sense[code])[len(draws)]
-        nominal_data = split_at(times, datas, corner.vdd, sense[code])[len(draws)]
+        nominal_bit = split_at(times, bits, corner.vdd, sense[code], corner.bit_line_sag)[len(draws)]
+        nominal_data = split_at(times, datas, corner.vdd, sense[code], corner.data_line_sag)[len(draws)]
         early = sense[code] - YIELD_SIGMA * paths[code]
-        weakest_split = split_at(times, datas, corner.vdd, early)[len(draws) + 1]
+        weakest_split = split_at(times, datas, corner.vdd, early, corner.data_line_sag)[len(draws) + 1]
         rows.append({"code": code, "replica_half_ns": half * 1e9,
                      "replica_trip_ns": (half + corner.trip_delay) * 1e9, "sae_ns": sense[code] * 1e9,
                      "sae_sigma_ps": paths[code] * 1e12,

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from reveille import model, nodes, patterns, trim
+from reveille import capacitance, model, nodes, patterns, trim
 from reveille.deck import RUN_TIME, cell_presets, high, ns, pwl
 from reveille.signoff_run import environment
 from reveille.waveform import MeasureError, first_crossing, load, value_at
@@ -39,7 +39,16 @@ READ_PERIOD = 5e-9
 # more than 1 ns, and the bit lines then precharge for the rest of the period
 WORD_LINE_TIME = 2e-9
 READ_START = 3e-9
-CAPACITANCE_LEVELS = (1.0, 0.75, 0.5, 0.25)
+# the word-line run ends this long after WLEN rises, well after both word lines reach VDD
+WORD_LINE_WINDOW = 1.5e-9
+# The lines' loads are taken from the charge each takes as a source pulls it from VDD to a tenth
+# of it over RAMP_TIME, near a read's own swing and rate, the replica's lines first and the
+# group's afterwards, each ramp left RAMP_SETTLE to settle.
+RAMP_LOW = 0.1
+RAMP_TIME = 1e-9
+RAMP_SETTLE = 0.4e-9
+REPLICA_RAMP = 0.5e-9
+GROUP_RAMP = REPLICA_RAMP + RAMP_TIME + RAMP_SETTLE + 0.1e-9
 # the cell current is tabled at this many steps of word-line voltage from 0 V to VDD
 WORD_LINE_LEVELS = 12
 # The cell-current spread is taken over the bias range of a read, the bit line from VDD down to a
@@ -113,45 +122,30 @@ def figures(text, names, source):
     return found
 
 
-def word_line_load():
-    """Twelve cells on one word line, the columns outside the bit group."""
-    lines = [".subckt word_line_load WL BL BLB VDDA VSS"]
-    lines += [f"XCELL{c} BL BLB WL VDDA VSS bitcell" for c in range(4, 16)]
-    return lines + ["* estimated wire load", "CWIRE_WL WL VSS 3.6f", ".ends word_line_load"]
-
-
 def slice_instance(name, bit_line, bit_line_b, word_lines, pre_b, select, data_line, data_line_b, sae, out):
     select_b = "0" if select == "vdd" else "vdd"
     return (f"{name} {bit_line} {bit_line_b} {' '.join(word_lines)} {pre_b} {select} {select_b} "
             f"{data_line} {data_line_b} 0 0 {sae} {out} {out}_b vdd vdd 0 slice")
 
 
-def column_instance(name, bit_line, bit_line_b, word_lines, pre_b, data_line, data_line_b):
-    return (f"{name} {bit_line} {bit_line_b} {' '.join(word_lines)} {pre_b} 0 vdd "
-            f"{data_line} {data_line_b} vdd vdd 0 column")
-
-
-def word_line_deck(header, netlist):
-    """The decoder's word line into the cells of sixteen columns, and the replica's word line beside it."""
-    word_lines = " ".join(f"wl{r}" for r in range(ROWS))
-    lines = ["model word line: rise of row 5 from WLEN"]
-    lines += includes(header, netlist) + word_line_load()
-    lines += ["VDD vdd 0 {vdd}", "VWLENIN wlen_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})",
-              "XWLEN wlen_in wlen vdd 0 inverter_x4",
-              f"XDECODER vdd 0 vdd 0 wlen 0 {word_lines} vdd 0 row_decoder",
-              "XLOADED wl5 vdd vdd vdd 0 word_line_load",
-              "XREPLICA wlen 0 rbl_trip vdd vdd vdd 0 replica"]
-    lines += [f"XGROUP{c} vdd vdd wl5 vdd 0 bitcell" for c in range(4)]
-    lines += ["* estimated wire load", "CWIRE_GROUP wl5 0 1.2f",
-              ".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "save v(wl5) v(xreplica.rwl)",
-              "tran 5p 4n 0 20p", "wrdata word_line.txt v(wl5) v(xreplica.rwl)", RUN_TIME, ".endc", ".end"]
+def word_line_deck(header, netlist, vdd):
+    """The drawn array's row 5 and replica word line, as WLEN opens one read with SAE held off."""
+    lines = ["model word line: the drawn array's row and replica word lines from WLEN"]
+    lines += includes(header, netlist, ["array"]) + read_path_cell()
+    lines += ["VDD vdd 0 {vdd}", ""] + read_drives([(READ_START, READ_ROWS[0], 0)], sense=False)
+    lines += ["", read_path_instance(), ""]
+    lines += cell_presets(patterns.checkerboard_word, f"{vdd:g}")
+    probes = f"{nodes.word_line(READ_ROWS[0])} {nodes.replica('rwl')}"
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+              f"tran 5p {ns(READ_START + WORD_LINE_WINDOW)} 0 20p", f"wrdata word_line.txt {probes}",
+              RUN_TIME, ".endc", ".end"]
     return lines
 
 
-def ramp(time, wave, vdd, what):
+def ramp(time, wave, vdd, what, start, stop):
     """Rise of the equivalent linear ramp from 0 V to VDD, from the 20 % and 80 % crossings, and its
     pass through VDD/2."""
-    early, half, late = (first_crossing(time, wave, share * vdd, True, 1e-9, 3e-9) for share in (0.2, 0.5, 0.8))
+    early, half, late = (first_crossing(time, wave, share * vdd, True, start, stop) for share in (0.2, 0.5, 0.8))
     if any(math.isnan(x) for x in (early, half, late)):
         raise MeasureError(f"{what} does not rise through 20 %, 50 % and 80 % of VDD")
     return (late - early) / 0.6, half
@@ -159,9 +153,11 @@ def ramp(time, wave, vdd, what):
 
 def word_line_rise(folder, vdd):
     """The row's rise, and the replica word line's rise and lag behind the row at VDD/2."""
-    table = load(folder / "word_line.txt", required=["time", "v(wl5)", "v(xreplica.rwl)"])
-    rise, half = ramp(table["time"], table["v(wl5)"], vdd, "the decoder's word line")
-    replica_rise, replica_half = ramp(table["time"], table["v(xreplica.rwl)"], vdd, "the replica's word line")
+    row, replica = nodes.word_line(READ_ROWS[0]), nodes.replica("rwl")
+    table = load(folder / "word_line.txt", required=["time", row, replica])
+    window = (READ_START, READ_START + WORD_LINE_WINDOW)
+    rise, half = ramp(table["time"], table[row], vdd, "the decoder's word line", *window)
+    replica_rise, replica_half = ramp(table["time"], table[replica], vdd, "the replica's word line", *window)
     return rise, replica_rise, replica_half - half
 
 
@@ -186,53 +182,114 @@ def sweep_deck(header, netlist, vdd):
     return lines
 
 
-def probed_replica():
-    """The replica's own text with its bit line and data line brought out as ports."""
-    text = (ROOT / "circuits" / "replica.spice").read_text()
-    opening = ".subckt replica WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS"
-    if text.count(opening) != 1 or text.count(".ends replica") != 1:
-        raise MeasureError("circuits/replica.spice no longer opens and ends as the capacitance run expects")
-    text = text.replace(opening, ".subckt replica_probed WLEN HOLD RBL_TRIP PRE_B VDDA VDDP VSS RBL RDL")
-    return text.replace(".ends replica", ".ends replica_probed").splitlines()
+def inner(probe):
+    """The net of a probe such as v(xdut.xarray.bl0), to name it on a card of the deck."""
+    if not (probe.startswith("v(") and probe.endswith(")")):
+        raise MeasureError(f"{probe} is not a node's voltage")
+    return probe[2:-1]
+
+
+def falling_lines(row):
+    """(falling, held) lines of a read of row under the checkerboard: in each column the side whose
+    cell node holds 0, on each selected column's data line likewise, and the replica's RBL and RDL."""
+    falling, held = [nodes.replica("rbl"), nodes.replica("rdl")], [nodes.replica("rblb"), nodes.replica("rdlb")]
+    for column in range(16):
+        one = patterns.bit(patterns.checkerboard_word(row << 2 | column & 3), column >> 2)
+        lines = [nodes.bit_line_bar(column), nodes.bit_line(column)]
+        if column % 4 == 0:
+            lines += [nodes.data_line_bar(column // 4), nodes.data_line(column // 4)]
+        falling += lines[0::2] if one else lines[1::2]
+        held += lines[1::2] if one else lines[0::2]
+    return falling, held
 
 
 def capacitance_deck(header, netlist, vdd):
-    """Bit-line and data-line capacitance of a bit group as in the macro, the slice drawn, and of the
-    replica's bit line and data line."""
-    off = ["0"] * ROWS
-    lines = ["model capacitance: bit line and data line of a bit group and of the replica"]
-    lines += includes(header, netlist) + probed_replica()
-    lines += ["VDD vdd 0 {vdd}", "",
-              "* every word line, precharge and column select off",
-              "* Each line hangs on 1 Gohm from a bias source, so that it floats at 100 MHz as in a read.",
-              slice_instance("XSLICE", "group_bl", "group_blb", off, "vdd", "0", "group_dl", "group_dlb", "0", "group_out")]
-    for c in range(1, 4):
-        lines.append(column_instance(f"XCOLUMN{c}", f"group_bl{c}", f"group_blb{c}", off, "vdd", "group_dl", "group_dlb"))
-    lines += ["VBIAS bias 0 {vdd}"]
-    for net in ["group_bl", "group_blb", "group_dl", "group_dlb"] + [f"group_bl{c}" for c in range(1, 4)] + [
-            f"group_blb{c}" for c in range(1, 4)]:
-        lines.append(f"RBIAS_{net} {net} bias 1g")
-    lines += ["IPROBEBL 0 group_bl dc 0 ac 1", "IPROBEDL 0 group_dl dc 0 ac 0", "",
-              "* The replica's mux leg is always on, so both of its lines are driven with the same swing,",
-              "* which leaves none across the mux leg, and each source's current gives its own line's load.",
-              "XREPLICA 0 0 replica_trip vdd vdd vdd 0 replica_bl replica_dl replica_probed",
-              "VREPLICA_BL replica_bl bias dc 0 ac 1", "VREPLICA_DL replica_dl bias dc 0 ac 1"]
-    lines += [f".nodeset v(xslice.xcell{r}_q)={'{vdd}' if r % 2 else '0'}" for r in range(ROWS)]
-    lines += [f".nodeset v(xcolumn{c}.xcell{r}.q)={'{vdd}' if (r + c) % 2 else '0'}" for c in range(1, 4) for r in range(ROWS)]
+    """The drawn array at rest with the lines of a read of row 5 pulled down by sources, first the
+    replica's and then every bit line and data line that falls in that read."""
+    row = READ_ROWS[0]
+    falling, held = falling_lines(row)
+    lines = ["model capacitance: the lines of a read pulled down on the drawn array, every word line off"]
+    lines += includes(header, netlist, ["array"]) + read_path_cell()
+    lines += ["VDD vdd 0 {vdd}", "", "* precharge off, column 0 of each bit group selected as in a read"]
+    held_inputs = {f"ra{i}": "0" for i in range(4)}
+    held_inputs.update({"wlen": "0", "pre_b": "{vdd}", "busy": "0", "sel0": "{vdd}", "sel_b0": "0"})
+    held_inputs.update({f"sel{i}": "0" for i in range(1, 4)})
+    held_inputs.update({f"sel_b{i}": "{vdd}" for i in range(1, 4)})
+    held_inputs.update({f"trim{i}": "0" for i in range(3)})
+    lines += [f"VHELD_{name} {name} 0 {level}" for name, level in held_inputs.items()]
+    lines += ["", read_path_instance(), "",
+              "* A card may name a net inside the flat array by its path, as ngspice flattens it, so the",
+              "* sources reach the array's lines without ports of their own. The lines that stay high",
+              "* hang on 1 Gohm from VDD, so that they float over the ramps as in a read."]
+    low = vdd * RAMP_LOW
 
-    control = [".control"]
-    # the lines swing from VDD to near 0 V in a read, so the capacitance is taken at four levels
-    levels = [vdd * share for share in CAPACITANCE_LEVELS]
-    for node, source, other in (("bl", "IPROBEBL", "IPROBEDL"), ("dl", "IPROBEDL", "IPROBEBL")):
-        control += [f"alter @{source}[acmag]=1", f"alter @{other}[acmag]=0"]
-        for n, level in enumerate(levels):
-            control += [f"alter VBIAS dc={level:.4f}", "ac lin 1 100meg 100meg",
-                        f"let c_{node}_{n} = 1/(2*pi*100e6*mag(v(group_{node})))",
-                        f"echo model_figure c_{node}_{n} = $&c_{node}_{n}",
-                        f"let c_r{node}_{n} = abs(imag(i(VREPLICA_{node.upper()})))/(2*pi*100e6)",
-                        f"echo model_figure c_r{node}_{n} = $&c_r{node}_{n}"]
-    control += [RUN_TIME, ".endc", ".end"]
-    return lines + control
+    def ramp_source(start):
+        return f"pwl(0 {vdd:.4f} {ns(start)} {vdd:.4f} {ns(start + RAMP_TIME)} {low:.4f})"
+
+    replica = {nodes.replica("rbl"): "VREPLICA_BL", nodes.replica("rdl"): "VREPLICA_DL"}
+    group = {nodes.bit_line_bar(0) if nodes.bit_line_bar(0) in falling else nodes.bit_line(0): "VGROUP_BL",
+             nodes.data_line_bar(0) if nodes.data_line_bar(0) in falling else nodes.data_line(0): "VGROUP_DL"}
+    for n, net in enumerate(falling):
+        name = replica.get(net) or group.get(net) or f"VFALL{n}"
+        lines.append(f"{name} {inner(net)} 0 {ramp_source(REPLICA_RAMP if net in replica else GROUP_RAMP)}")
+    lines += [f"RHELD{n} {inner(net)} vdd 1g" for n, net in enumerate(held)]
+    lines += ["", "* checkerboard preset"] + cell_presets(patterns.checkerboard_word, f"{vdd:g}")
+    probes = (" ".join(f"i({name})" for name in ("VREPLICA_BL", "VREPLICA_DL", "VGROUP_BL", "VGROUP_DL"))
+              + f" {nodes.bit_line(0) if nodes.bit_line(0) in held else nodes.bit_line_bar(0)}"
+              + f" {nodes.data_line(0) if nodes.data_line(0) in held else nodes.data_line_bar(0)}")
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+              f"tran 5p {ns(GROUP_RAMP + RAMP_TIME + RAMP_SETTLE + 0.1e-9)} 0 20p", f"wrdata capacitance.txt {probes}",
+              RUN_TIME, ".endc", ".end"]
+    return lines
+
+
+def charge(time, current, start, stop):
+    """Charge a source takes over a window, less the current it carried just before."""
+    before = value_at(time, current, start - RAMP_SETTLE / 4)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than ten samples from {start:.3g} s to {stop:.3g} s")
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, current, start)], current[inside], [value_at(time, current, stop)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))) - before * (stop - start)
+
+
+def line_loads(folder, vdd):
+    """Capacitance of the replica's and the group's falling lines from the charge each source took
+    over its ramp, and the share of the group's fall that the held bit line and data line followed."""
+    falling, held = falling_lines(READ_ROWS[0])
+    held_bit_line = nodes.bit_line(0) if nodes.bit_line(0) in held else nodes.bit_line_bar(0)
+    held_data_line = nodes.data_line(0) if nodes.data_line(0) in held else nodes.data_line_bar(0)
+    sources = ["i(vreplica_bl)", "i(vreplica_dl)", "i(vgroup_bl)", "i(vgroup_dl)"]
+    table = load(folder / "capacitance.txt", required=["time"] + sources + [held_bit_line, held_data_line])
+    time, swing = table["time"], vdd * (1 - RAMP_LOW)
+    loads = {}
+    for name, start in zip(sources, [REPLICA_RAMP, REPLICA_RAMP, GROUP_RAMP, GROUP_RAMP]):
+        farads = charge(time, table[name], start, start + RAMP_TIME + RAMP_SETTLE) / swing
+        if not farads > 0:
+            raise MeasureError(f"{name} takes no charge as its line falls, so it drives no line")
+        loads[name] = farads
+    shares = []
+    for net in (held_bit_line, held_data_line):
+        fall = value_at(time, table[net], GROUP_RAMP) - value_at(time, table[net], GROUP_RAMP + RAMP_TIME + RAMP_SETTLE)
+        share = fall / swing
+        if not 0 <= share < 0.5:
+            raise MeasureError(f"the held line {net} follows {share * 100:.3g} % of its pair's fall, not a coupling")
+        shares.append(share)
+    return ({"bit_line": loads["i(vgroup_bl)"], "data_line": loads["i(vgroup_dl)"],
+             "replica_bit_line": loads["i(vreplica_bl)"], "replica_data_line": loads["i(vreplica_dl)"]},
+            {"bit_line": shares[0], "data_line": shares[1]})
+
+
+def array_wiring(netlist, nets):
+    """Extracted wiring capacitance of the array's named nets, to VSS and coupling counted in full, in farads."""
+    try:
+        text = pathlib.Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error.strerror}") from None
+    body = capacitance.subcircuit(text.splitlines(), "array")
+    rows = capacitance.named(capacitance.read_capacitors(body), [net.upper() for net in nets])
+    return {net: ground + coupling for net, (_, ground, coupling) in zip(nets, rows)}
 
 
 def cell_spread_deck(header, netlist, vdd):
@@ -319,8 +376,10 @@ def replica_ramps(vdd, wave):
             + [f"VTRIM{i} trim{i} 0 {pwl(trim[i], '0')}" for i in range(3)])
 
 
-def nominal_deck(header, netlist, vdd, wave):
-    """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code."""
+def nominal_deck(header, netlist, vdd, wave, wiring):
+    """Offset of the drawn latch against the schematic's, and the trip detector, trim delay and SAE gate for every code.
+
+    wiring holds the drawn array's wiring capacitance of RBL_TRIP and SAE in farads."""
     staircase, steps = offset_staircase(NOMINAL_RANGE)
     off = ["0"] * ROWS
     lines = ["model nominal runs: offset of the drawn latch, trip and sense-enable delays"]
@@ -334,10 +393,13 @@ def nominal_deck(header, netlist, vdd, wave):
               slice_instance("XSLICE", "slice_bl", "slice_blb", off, "0", "0", "dl", "dlb", "latch_sae", "slice_out"), "",
               "* the model's replica bit line into the trip detector and sense-enable path"]
     lines += replica_ramps(vdd, wave) + ["XTRIP rbl rbl_trip vdd 0 inverter_x1",
-                                          "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay"]
+                                          "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vdd 0 trim_delay",
+                                          "* the drawn array's wiring, from its extraction",
+                                          f"CWIRING_TRIP rbl_trip 0 {wiring['RBL_TRIP']:.5g}"]
     lines += ["* read gate with WE_L_B and BUSY high, SAE buffer and its loads: four latches, wire and control's gates",
               "XSAEGATE trip_delayed vdd vdd sae_b vdd 0 nand3_x1", "XSAEBUFFER sae_b sae vdd 0 inverter_x4",
-              "* estimated wire load", "CWIRE_SAE sae 0 10f",
+              "* the drawn array's wiring, from its extraction", f"CWIRING_SAE sae 0 {wiring['SAE']:.5g}",
+              "* estimated wire load in control", "CWIRE_SAE sae 0 10f",
               "XSAEL1 sae sae_n vdd 0 inverter_x1", "XVALID1 sae 0 valid_b vdd 0 nor2_x1"]
     for n in range(4):
         lines.append(f"XSAELOAD{n} vdd 0 sae load{n} loadb{n} vdd 0 sense_latch")
@@ -348,16 +410,17 @@ def nominal_deck(header, netlist, vdd, wave):
     return lines, steps
 
 
-def timing_spread_deck(header, netlist, vdd, wave):
+def timing_spread_deck(header, netlist, vdd, wave, wiring):
     """Trip detector and trim_delay of TIMING_SAMPLES replica paths, each its own mismatch draw, at every code,
-    each loaded by its own SAE gate."""
+    each loaded by its own SAE gate and the drawn array's wiring of RBL_TRIP."""
     lines = ["model timing spread: trip detector and trim delay over mismatch samples"]
     lines += includes(header, netlist)
     lines += ["VDD vdd 0 {vdd}", "", "* the model's replica bit line"] + replica_ramps(vdd, wave)
     for n in range(TIMING_SAMPLES):
         lines += [f"XTRIP{n} rbl trip{n} vdd 0 inverter_x1",
                   f"XTRIM{n} trip{n} delayed{n} trim0 trim1 trim2 vdd 0 trim_delay",
-                  f"XSAEGATE{n} delayed{n} vdd vdd sae_b{n} vdd 0 nand3_x1"]
+                  f"XSAEGATE{n} delayed{n} vdd vdd sae_b{n} vdd 0 nand3_x1",
+                  f"CWIRING_TRIP{n} trip{n} 0 {wiring['RBL_TRIP']:.5g}"]
     outputs = " ".join(f"v(delayed{n})" for n in range(TIMING_SAMPLES))
     stop = 1e-9 + model.CODES * TIMING_PERIOD
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", f"save v(rbl) {outputs}",
@@ -415,39 +478,48 @@ def read_path_cell():
     return lines + [".ends read_path"]
 
 
-def read_path_deck(header, netlist, vdd):
-    """The array with the macro's sense timing, one read of column 0 at each code."""
-    lines = ["model read path: every trim code read on the array in transistors"]
-    lines += includes(header, netlist, ["array"]) + read_path_cell()
-    lines += ["VDD vdd 0 {vdd}", ""]
+def read_path_instance():
+    return ("XDUT ra0 ra1 ra2 ra3 wlen pre_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 busy "
+            "trim0 trim1 trim2 vdd vdd 0 read_path")
 
+
+def read_drives(reads, sense=True):
+    """Sources of the read path's inputs for reads of column 0, each given as (start, row, code).
+
+    Without sense, BUSY stays low and SAE never fires."""
     wlen, pre, busy, rows, trim = [], [], [], {i: [] for i in range(4)}, {i: [] for i in range(3)}
-    for code in range(model.CODES):
-        start = READ_START + code * READ_PERIOD
-        row = READ_ROWS[code % 2]
+    for start, row, code in reads:
         pre += [(start - 0.4e-9, high(True)), (start + WORD_LINE_TIME + 0.3e-9, high(False))]
         wlen += [(start, high(True)), (start + WORD_LINE_TIME, high(False))]
-        busy += [(start, high(True)), (start + WORD_LINE_TIME + 0.2e-9, high(False))]
+        if sense:
+            busy += [(start, high(True)), (start + WORD_LINE_TIME + 0.2e-9, high(False))]
         for i in range(4):
             rows[i].append((start - 2e-9, high((row >> i) & 1)))
         for i in range(3):
             trim[i].append((start - 2e-9, high((code >> i) & 1)))
 
     # every net reaches the array through two inverters from its source, PRE_B through the x16 driver
-    waves = {"wlen": pwl(wlen, "0"), "pre_b": pwl(pre, "0"), "busy": pwl(busy, "0")}
+    waves = {"wlen": pwl(wlen, "0"), "pre_b": pwl(pre, "0"), "busy": pwl(busy, "0") if busy else "0"}
     waves.update({f"ra{i}": pwl(rows[i], "0") for i in range(4)})
     waves.update({"sel0": high(True), "sel_b0": "0"})
     waves.update({f"sel{i}": "0" for i in range(1, 4)})
     waves.update({f"sel_b{i}": high(True) for i in range(1, 4)})
-    lines += ["* control nets through two inverter stages, as control drives them"]
+    lines = ["* control nets through two inverter stages, as control drives them"]
     for name, wave in waves.items():
         second = {"pre_b": "inverter_x16", "busy": "inverter_x1"}.get(name, "inverter_x4")
         lines += [f"VSOURCE_{name} source_{name} 0 {wave}",
                   f"XDRIVE1_{name} source_{name} drive_{name} vdd 0 inverter_x1",
                   f"XDRIVE2_{name} drive_{name} {name} vdd 0 {second}"]
-    lines += [f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}" for i in range(3)]
-    lines += ["", "XDUT ra0 ra1 ra2 ra3 wlen pre_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 busy "
-              "trim0 trim1 trim2 vdd vdd 0 read_path", ""]
+    return lines + [f"VTRIM{i} trim{i} 0 {pwl(trim[i], high(False))}" for i in range(3)]
+
+
+def read_path_deck(header, netlist, vdd):
+    """The array with the macro's sense timing, one read of column 0 at each code."""
+    lines = ["model read path: every trim code read on the array in transistors"]
+    lines += includes(header, netlist, ["array"]) + read_path_cell()
+    lines += ["VDD vdd 0 {vdd}", ""]
+    reads = [(READ_START + code * READ_PERIOD, READ_ROWS[code % 2], code) for code in range(model.CODES)]
+    lines += read_drives(reads) + ["", read_path_instance(), ""]
     lines += ["* checkerboard preset, cell (row, column) holds (row + column) mod 2 on its BL side"]
     lines += cell_presets(patterns.checkerboard_word, f"{vdd:g}")
     stop = READ_START + model.CODES * READ_PERIOD
@@ -661,16 +733,14 @@ def main():
             raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
 
         # nominal block runs
-        run(folder, "word_line", word_line_deck(header, netlist))
+        run(folder, "word_line", word_line_deck(header, netlist, vdd))
         rise, replica_rise, replica_lag = word_line_rise(folder, vdd)
         run(folder, "sweeps", sweep_deck(header, netlist, vdd))
         cell_current, mux = cell_parameters(folder, vdd)
-        log = run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
-        names = [f"c_{node}_{n}" for node in ("bl", "dl", "rbl", "rdl") for n in range(len(CAPACITANCE_LEVELS))]
-        found = figures(log, names, "capacitance run")
-        bit_line, data_line, replica_bit_line, replica_data_line = (
-            float(np.mean([found[f"c_{node}_{n}"] for n in range(len(CAPACITANCE_LEVELS))]))
-            for node in ("bl", "dl", "rbl", "rdl"))
+        run(folder, "capacitance", capacitance_deck(header, netlist, vdd))
+        loads, sag = line_loads(folder, vdd)
+        bit_line, data_line = loads["bit_line"], loads["data_line"]
+        replica_bit_line, replica_data_line = loads["replica_bit_line"], loads["replica_data_line"]
         noise_log = run(folder, "noise", noise_deck(header, netlist, vdd))
         noise, band_edge = noise_figures(folder, noise_log, vdd)
 
@@ -688,15 +758,18 @@ def main():
                       "replica_word_line_rise": replica_rise, "replica_word_line_lag": replica_lag,
                       "mux_conductance": mux, "bit_line_capacitance": bit_line, "data_line_capacitance": data_line,
                       "replica_bit_line_capacitance": replica_bit_line,
-                      "replica_data_line_capacitance": replica_data_line, "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
+                      "replica_data_line_capacitance": replica_data_line,
+                      "bit_line_sag": sag["bit_line"], "data_line_sag": sag["data_line"],
+                      "replica_cells": REPLICA_CELLS, "trip_delay": 1e-12, "sae_delay": [1e-12] * model.CODES,
                       "timing_sigma": [0.0] * model.CODES, "latch_offset_mean": offset_mean,
                       "latch_offset_sigma": offset_sigma, "latch_hysteresis": hysteresis,
                       "latch_noise_estimate_rms": noise}
         wave = model.replica_wave(model.Corner(parameters))
-        lines, steps = nominal_deck(header, netlist, vdd, wave)
+        wiring = array_wiring(netlist, ["RBL_TRIP", "SAE"])
+        lines, steps = nominal_deck(header, netlist, vdd, wave, wiring)
         run(folder, "nominal", lines)
         drawn_offset, schematic_offset, trips, delays = nominal_figures(folder, vdd, steps)
-        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, wave))
+        run(folder, "timing_spread", timing_spread_deck(spread_header, netlist, vdd, wave, wiring))
         timing_sigma = timing_spread(folder, vdd)
 
         parameters.update({"trip_delay": float(np.mean(trips)), "sae_delay": delays, "timing_sigma": timing_sigma,
@@ -732,6 +805,11 @@ def main():
         print(f"data_line_ff = {data_line * 1e15:.6g}")
         print(f"replica_bit_line_ff = {replica_bit_line * 1e15:.6g}")
         print(f"replica_data_line_ff = {replica_data_line * 1e15:.6g}")
+        print(f"bit_line_sag_pct = {sag['bit_line'] * 100:.6g}")
+        print(f"data_line_sag_pct = {sag['data_line'] * 100:.6g}")
+        print(f"replica_word_line_rise_ps = {replica_rise * 1e12:.6g}")
+        print(f"trip_wiring_ff = {wiring['RBL_TRIP'] * 1e15:.6g}")
+        print(f"sae_wiring_ff = {wiring['SAE'] * 1e15:.6g}")
         print(f"cell_current_ua = {cell_current['amps'][-1][-1] * 1e6:.6g}")
         print(f"cell_current_sigma_vdd_pct = {spread['relative'][-1][-1] * 100:.6g}")
         print(f"cell_current_sigma_max_pct = {max(max(row) for row in spread['relative']) * 100:.6g}")

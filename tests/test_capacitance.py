@@ -1,7 +1,7 @@
 import pathlib
 import unittest
 
-from reveille.capacitance import farads, main, mismatch, named, net_totals, read_capacitors, report
+from reveille.capacitance import farads, main, mismatch, named, net_totals, read_capacitors, report, subcircuit
 from reveille.waveform import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -20,6 +20,20 @@ class CapacitanceTest(unittest.TestCase):
                 found = net_totals(capacitors, net)
                 self.assertAlmostEqual(found[0], ground, delta=1e-19)
                 self.assertAlmostEqual(found[1], coupling, delta=1e-19)
+
+    def test_one_subcircuit(self):
+        lines = (CASES / "array_wiring.spice").read_text().splitlines()
+        capacitors = read_capacitors(subcircuit(lines, "array"))
+        self.assertEqual(len(capacitors), 5)
+        self.assertAlmostEqual(sum(net_totals(capacitors, "SAE")), 13e-15, delta=1e-20)
+        self.assertAlmostEqual(sum(net_totals(read_capacitors(subcircuit(lines, "SLICE")), "SAE")), 99e-15,
+                               delta=1e-20)
+
+    def test_subcircuit_missing_twice_or_open(self):
+        lines = (CASES / "array_wiring.spice").read_text().splitlines()
+        for text, name in [(lines, "column"), (lines + lines, "slice"), (lines[:-1], "slice")]:
+            with self.subTest(name=name, lines=len(text)), self.assertRaises(MeasureError):
+                subcircuit(text, name)
 
     def test_pair_mismatch(self):
         _, pairs = report(case_capacitors())

@@ -41,6 +41,17 @@ class SplitTest(unittest.TestCase):
             self.assertAlmostEqual(bit_split, 1e-4 * sense / 2e-14, delta=5e-3)
             self.assertAlmostEqual(data_split, 0.0, delta=1e-6)
 
+    def test_held_line_sag_shrinks_the_split(self):
+        # a held line that follows 8 % of its pair's fall leaves 92 % of the split
+        base = model.splits(model.Corner(with_mux()))
+        sagged = model.splits(model.Corner(with_mux(bit_line_sag=0.08, data_line_sag=0.1)))
+        for (bit, data), (bit_sag, data_sag) in zip(base, sagged):
+            self.assertAlmostEqual(bit_sag, 0.92 * bit, places=9)
+            self.assertAlmostEqual(data_sag, 0.9 * data, places=9)
+        # the replica's fall and SAE stay where they were
+        self.assertEqual(model.sense_times(model.Corner(known(bit_line_sag=0.08))),
+                         model.sense_times(model.Corner(known())))
+
     def test_replica_word_line_lag(self):
         # the replica's word line 10 ps behind the row's moves its fall and SAE by 10 ps
         base, late = model.Corner(known()), model.Corner(known(replica_word_line_lag=1e-11))
@@ -263,7 +274,7 @@ class ParameterTest(unittest.TestCase):
     def test_missing_parameters(self):
         for name in ["vdd", "cell_current", "cell_current_spread", "word_line_rise", "replica_word_line_rise",
                      "replica_bit_line_capacitance", "replica_data_line_capacitance",
-                     "replica_word_line_lag", "latch_offset_sigma", "latch_hysteresis",
+                     "bit_line_sag", "data_line_sag", "replica_word_line_lag", "latch_offset_sigma", "latch_hysteresis",
                      "latch_noise_estimate_rms", "sae_delay", "timing_sigma"]:
             with self.subTest(name=name):
                 self.broken(lambda p: p.pop(name))
@@ -303,6 +314,10 @@ class ParameterTest(unittest.TestCase):
         self.broken(lambda p: p.update(latch_offset_sigma=1.0))
         self.broken(lambda p: p.update(latch_hysteresis=1.2))
         self.broken(lambda p: p.update(latch_hysteresis="none"))
+        for value in [-0.01, 1.0, math.nan, "8 %", None]:
+            with self.subTest(value=value):
+                self.broken(lambda p: p.update(bit_line_sag=value))
+                self.broken(lambda p: p.update(data_line_sag=value))
 
     def test_files(self):
         self.assertEqual(model.load(CASES / "model_known.json").vdd, 1.8)

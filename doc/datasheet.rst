@@ -382,25 +382,30 @@ below.
        cell, at 7 bit-line levels from VDD/10 to VDD and 4 word-line levels from 5/8 VDD to VDD,
        the side that holds 1 on a bit line held at VDD
    * - ``word_line_rise``
-     - Rise of the word line from the row decoder into the cells of 16 columns, the 20 % to 80 %
-       time over 0.6
+     - Rise of row 5's word line in the extracted array as WLEN opens a read with SAE held off,
+       every control net driven as in the read path, the 20 % to 80 % time over 0.6
    * - ``replica_word_line_rise``, ``replica_word_line_lag``
-     - Rise of the replica's word line from the same WLEN, and its lag behind the row's at VDD/2
+     - Rise of the replica's word line in the same run, and its lag behind the row's at VDD/2
    * - ``bit_line_capacitance``, ``data_line_capacitance``
-     - Small-signal capacitance of BL and DL of a bit group as in the macro, the slice from its
-       extracted layout and three schematic columns, averaged over four bias levels from VDD to
-       VDD/4
+     - Load of the falling BL and DL of bit group 0 in the extracted array, precharge and word
+       lines off and column 0 selected, from the charge its source takes as every line that falls
+       in a read of row 5 is pulled from VDD to VDD/10 in 1 ns and the lines that stay high float
    * - ``replica_bit_line_capacitance``, ``replica_data_line_capacitance``
-     - The same for the replica's RBL and its dummy data line, both driven with one swing so that
-       the mux leg between them carries none
+     - The same for the replica's RBL and its dummy data line, pulled down together before the
+       group's lines while those stay at VDD
+   * - ``bit_line_sag``, ``data_line_sag``
+     - Share of the group's fall that the floating BL and DL of column 0 follow in the same run.
+       The data lines of a pair run side by side, so the falling one pulls the held one down
    * - ``mux_conductance``
      - Conductance of the selected mux leg against the bit-line voltage
    * - ``trip_delay``, ``sae_delay``
      - The replica's trip detector, trim_delay at every code and the SAE gate and buffer with
-       four latches, wire and control's gates of load, driven by the model's own replica bit line
+       four latches, wire and control's gates of load, driven by the model's own replica bit line.
+       RBL_TRIP and SAE carry the extracted array's wiring capacitance of those nets, to VSS and
+       coupling counted in full
    * - ``timing_sigma``
      - Spread of the trip detector and trim_delay at every code over 20 mismatch samples, each
-       loaded by its own SAE gate and driven by the model's replica bit line
+       loaded by its own SAE gate and RBL_TRIP's wiring and driven by the model's replica bit line
    * - ``latch_offset_mean``, ``latch_offset_sigma``, ``latch_hysteresis``
      - Input offset and hysteresis of 40 mismatch samples of the sense latch, and the offset of
        the drawn latch against the schematic's, from two staircases of input difference 80 mV
@@ -435,8 +440,9 @@ and SAE fires at
 
 where t_RBL is the replica bit line's fall to VDD/2. The replica path's spread sigma_SAE(code) is
 the root sum of squares of the replica cells' share, the change of t_RBL for a draw of one sigma,
-and ``timing_sigma`` of that code. The split at the latch is the data-line split V_DD - V_DL at
-t_SAE.
+and ``timing_sigma`` of that code. The line that stays high is not held: it floats once the
+precharge ends and follows its falling partner by the share s_DL, so the split at the latch is
+(1 - s_DL)(V_DD - V_DL) at t_SAE, and the bit-line split likewise with s_BL.
 
 The die
 ~~~~~~~
@@ -504,12 +510,13 @@ Check against the array
 The bench's read path is the ``array`` subcircuit, with trim_delay, the SAE gate and buffer and
 their loads as in control, and an output gate on each latch, every control net driven through two
 inverters. It reads rows 5 and 6 of column 0 by turns, one read at each code, with the array
-preset to the checkerboard. Today the array runs from its schematic with the four slices from
-their extracted layout. Once the array's layout is listed in ``signoff/reveille.toml`` its
-extraction replaces the schematic, since the bench includes a block's schematic only where the
-configuration's netlist lacks it. The model is compared with the read path on four figures, each
-the worst code's error, from ``signoff sim signoff/reveille.toml model`` at the five corners on
-commit ed38ace (model on block runs against the array's schematic with the slices extracted).
+preset to the checkerboard. The array runs from its reduced extraction, as in every macro bench.
+Every block parameter that depends on the array's wiring comes from the same extraction: the word
+lines and the line loads from short runs on the array itself, and the wiring of RBL_TRIP and SAE,
+28.5 fF on SAE and 4.1 fF on RBL_TRIP, from the capacitors of its netlist. The word-line run
+holds SAE off, and the line-load run keeps every word line off. The model is compared with the read path on four figures, each the
+worst code's error, from ``signoff sim signoff/reveille.toml model`` on commit 4aaa575 (model and
+read path on the array extracted).
 
 .. list-table::
    :header-rows: 1
@@ -525,57 +532,68 @@ commit ed38ace (model on block runs against the array's schematic with the slice
    * - ``model_agreement`` (locked)
      - Bit-line split at SAE
      - 15 % max
-     - 3.36
-     - 2.92
-     - 4.11
-     - 3.28
-     - 2.85
+     - 1.93
+     - 1.95
+     - 1.69
+     - 2.86
+     - 1.80
    * - ``model_replica_trip``
      - Word line at VDD/2 to RBL_TRIP at VDD/2
      - 15 % max
-     - 3.17
-     - 7.61
-     - 3.61
-     - 3.66
-     - 7.73
+     - 8.49
+     - 10.35
+     - 9.07
+     - 7.51
+     - 12.46
    * - ``model_sae_time``
      - Word line at VDD/2 to SAE at VDD/2
      - 15 % max
-     - 9.48
-     - 10.47
-     - 10.66
-     - 9.31
-     - 9.66
+     - 4.90
+     - 4.37
+     - 4.84
+     - 3.31
+     - 6.68
    * - ``model_data_split``
      - Data-line split at SAE
      - 15 % max
-     - 4.66
-     - 3.33
-     - 7.04
-     - 4.54
-     - 3.48
+     - 4.17
+     - 3.46
+     - 4.67
+     - 5.50
+     - 3.73
 
-After the drawn cell and the redrawn slice came in (commit d01eb18), the same bench at
-ss_n40C_1v62 gives 5.30, 4.18, 9.39 and 6.52 % on the four rows in the order above, and a die at
-3 sigma keeps 31.3 sigma of margin at code 0.
+Until commit 4aaa575 the replica's word line and lines came from the schematic replica with no
+wiring, and the row's word line from a 3.6 fF estimate. Against the extracted array at ss_n40C_1v62
+(commit 36c9f88) that left the model's replica trip 47 % early and its SAE 28 % early. At that
+corner the drawn word line rises in 410 ps (20 % to 80 % over 0.6) against 188 ps from the
+estimate, and the replica's RBL carries 20.9 fF. The line that stays high sagged by about 130 mV by
+SAE, mostly through the 2.7 fF between DL and DLB, which the model did not know. It now takes that
+share, 8.9 to 9.4 % over the corners.
 
-The model's SAE comes 17 to 70 ps before the array's, of which the replica trip accounts for
--1 to 15 ps. The rest lies between RBL_TRIP and SAE, in trim_delay and the SAE gate, whose block
-run is driven by the model's replica wave through a schematic trip detector with schematic latches
-as load, and it grows with the code. The cause was not traced further.
+The model's replica trip stays 7.5 to 12.5 % early at every corner: its fall to VDD/2 is 14 to 22 %
+early against the slower of the two rows, and its trip detector 3 to 6 %. The model's word lines
+are linear ramps fitted between 20 % and 80 %, and the drawn word line approaches VDD slowly. At
+ss_n40C_1v62 the replica's ramp stands 5 % of VDD above the replica word line 100 ps after the
+row's VDD/2 and 11 % at 150 ps, while the replica's four cells are still pulling RBL down. The trip
+detector of the block run is the schematic inverter.
 
 The planted fault ``tests/faults/bitcell_access_minimum.patch`` sets the schematic cell's access
-device to 0.42 um. On a patched copy of commit ed38ace at ss_n40C_1v62 it moves
-``model_agreement`` to 19.3 % and ``model_data_split`` to 21.8 %, so both rows catch it, and the
-margin of a die at 3 sigma falls to 4.9 sigma at code 0.
+device to 0.42 um. Applied as it stands, it fails the model rows without a run: the array's
+schematic reaches that cell through the bit cell and the replica, so its extraction no longer
+matches and signoff refuses it. On a copy of commit 4aaa575 with the patch applied and the array's
+bit cell and replica kept on the 0.64 um device, which is the fault as its description states it,
+``model_agreement`` reads 14.1 % at ss_n40C_1v62, 13.5 % at tt_027C_1v80 and 20.2 % at
+fs_n40C_1v62, and ``model_data_split`` 14.6, 13.4 and 22.5 %. Of these three corners only
+fs_n40C_1v62 catches it. The model's replica takes the same weaker cell and fires SAE later, which
+takes back part of the split that the weaker cell loses.
 
 Figures at ss_n40C_1v62
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the model on the ``model`` bench's block runs at ss_n40C_1v62, in the
-same run on commit ed38ace. The replica trip time is 0.188 ns at every code. The latch's offset is
-9.1 mV mean (4.1 mV over the samples and 5 mV of the drawn latch, each read to 5 mV) and
-31.2 mV sigma, its hysteresis 3.2 mV and its noise estimate 0.45 mV rms.
+same run on commit 4aaa575 (array extracted). The replica trip time is 0.244 ns at every code. The
+latch's offset is 4.1 mV mean (over the samples, the drawn latch reading 0 mV against the
+schematic's to 5 mV) and 31.2 mV sigma, its hysteresis 3.2 mV and its noise estimate 0.45 mV rms.
 
 .. list-table::
    :header-rows: 1
@@ -590,77 +608,77 @@ same run on commit ed38ace. The replica trip time is 0.188 ns at every code. The
      - Die failure, fitted
      - Die failure, bound
    * - 0
-     - 0.532
-     - 4.9
-     - 1491
-     - 1153
-     - 121
-     - 33.1
+     - 0.663
+     - 6.2
+     - 1389
+     - 1091
+     - 118
+     - 31.2
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 1
-     - 0.542
-     - 3.4
-     - 1503
-     - 1190
-     - 121
-     - 34.3
+     - 0.666
+     - 5.9
+     - 1391
+     - 1098
+     - 118
+     - 31.4
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 2
-     - 0.561
-     - 5.1
-     - 1524
-     - 1225
-     - 121
-     - 35.4
+     - 0.694
+     - 7.3
+     - 1410
+     - 1145
+     - 118
+     - 32.9
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 3
-     - 0.583
-     - 6.4
-     - 1542
-     - 1266
-     - 121
-     - 36.7
+     - 0.711
+     - 9.2
+     - 1420
+     - 1166
+     - 118
+     - 33.6
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 4
-     - 0.596
-     - 6.0
-     - 1552
-     - 1297
-     - 121
-     - 37.7
+     - 0.731
+     - 7.8
+     - 1429
+     - 1208
+     - 118
+     - 35.0
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 5
-     - 0.624
-     - 4.9
-     - 1568
-     - 1358
-     - 121
-     - 39.7
+     - 0.754
+     - 6.4
+     - 1439
+     - 1252
+     - 118
+     - 36.4
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 6
-     - 0.639
-     - 5.6
-     - 1576
-     - 1381
-     - 121
-     - 40.4
+     - 0.771
+     - 7.1
+     - 1444
+     - 1272
+     - 118
+     - 37.0
      - 0
-     - 1.02e-6
+     - 1.02e-06
    * - 7
-     - 0.662
-     - 4.8
-     - 1585
-     - 1421
-     - 121
-     - 41.7
+     - 0.784
+     - 7.0
+     - 1448
+     - 1290
+     - 118
+     - 37.6
      - 0
-     - 1.02e-6
+     - 1.02e-06
 
 The weakest cell of a die at 3 sigma keeps more than 1 V of data-line split beyond what the worst
 latch needs at every code, so no die fails a read with every draw within 6 sigma, and the die's

@@ -104,24 +104,27 @@ the slices as schematic it read 88.9 uA at tt_027C_1v80, so the extracted slices
 
 ### Read model, trim and self-test
 
-The `model` bench takes the model's parameters from block runs at each corner and reads every
-trim code on the array in transistors, with trim_delay and the SAE path as in the macro. The model
-works at die level: the weakest of the die's 512 half-cells, each latch's offset fixed for the
-die, both polarities, the cell-current spread over the bias range of a read and the replica
-path's spread from mismatch samples. From `signoff sim signoff/reveille.toml model` at the five
-corners on commit ed38ace (model on block runs against the array's schematic with the slices
-extracted), a die at 3 sigma keeps 27 to 47 sigma of latch offset between its weakest cell's
-data-line split and the 111 to 139 mV that its worst latch needs, no die fails within 6 sigma of
-every draw, and the die's failure probability is bounded by 1.02e-6. Against the array the model
-is within 2.9 to 4.1 % on the bit-line split (the locked row), 3.2 to 7.7 % on the replica trip,
-9.3 to 10.7 % on SAE time and 3.3 to 7.0 % on the data-line split, the last three being rows of
-the project's own. The latch samples' former mean offset of 5.6 to 19.6 mV came from the bench's
-one-way staircase meeting the latch's lean towards its last decision (up to 31 mV of hysteresis
-at ff_085C_1v98). The bench now takes two staircases in turn, and the mean is 4.1 to 5.5 mV,
-within about one standard error of zero. `make trim-guard` trims a die with its latch offset at
-6 sigma at 1.62 V and 85 C for each process and reads it at its specification corner: on commit
-6605d82, before the model moved to die level, it shipped with code 1 and kept at least 1085 mV
-above its need.
+The `model` bench takes the model's parameters from block runs at each corner and reads every trim
+code on the array in transistors, with trim_delay and the SAE path as in the macro. The model works
+at die level: the weakest of the die's 512 half-cells, each latch's offset fixed for the die, both
+polarities, the cell-current spread over the bias range of a read and the replica path's spread
+from mismatch samples. Since the array is drawn, the model takes every parameter that depends on
+its wiring from the extraction: the row's and the replica's word lines and the line loads from
+short runs on the extracted array, the sag of the line that stays high (8.9 to 9.4 %, mostly
+through the 2.7 fF between DL and DLB), and the wiring of SAE and RBL_TRIP. From `signoff sim
+signoff/reveille.toml model` at the five corners on commit 4aaa575 (array extracted), a die at
+3 sigma keeps 26 to 42 sigma of latch offset between its weakest cell's data-line split and the 111
+to 135 mV that its worst latch needs, no die fails within 6 sigma of every draw, and the die's
+failure probability is bounded by 1.02e-6. Against the read path the model is within 1.7 to 2.9 %
+on the bit-line split (the locked row), 7.5 to 12.5 % on the replica trip, 3.3 to 6.7 % on SAE time
+and 3.5 to 5.5 % on the data-line split, the last three being rows of the project's own. The bench
+takes 144 to 202 s a corner. The latch samples' former mean offset of 5.6 to 19.6 mV came from the
+bench's one-way staircase meeting the latch's lean towards its last decision (up to 31 mV of
+hysteresis at ff_085C_1v98). The bench now takes two staircases in turn, and the mean is 4.1 to
+5.5 mV, within about one standard error of zero. `make trim-guard` trims a die with its latch
+offset at 6 sigma at 1.62 V and 85 C for each process and reads it at its specification corner: on
+commit 6605d82, before the model moved to die level, it shipped with code 1 and kept at least
+1085 mV above its need.
 
 The shipped procedure is `python3 -m reveille.trim FILE`. It rejects a die on which any code from
 its guard code up fails, and a log without the checkerboard's 64 reads at every code is not

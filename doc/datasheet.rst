@@ -581,7 +581,8 @@ detector of the block run is the schematic inverter.
 The planted fault ``tests/faults/bitcell_access_minimum.patch`` sets the schematic cell's access
 device to 0.42 um. Applied as it stands, it fails the model rows without a run: the array's
 schematic reaches that cell through the bit cell and the replica, so its extraction no longer
-matches and signoff refuses it. On a copy of commit 4aaa575 with the patch applied and the array's
+matches and signoff refuses it. The fault is therefore listed in the array's configuration,
+whose LVS catches it, and the model-moving fault stands open in ``signoff/pending``. On a copy of commit 4aaa575 with the patch applied and the array's
 bit cell and replica kept on the 0.64 um device, which is the fault as its description states it,
 ``model_agreement`` reads 14.1 % at ss_n40C_1v62, 13.5 % at tt_027C_1v80 and 20.2 % at
 fs_n40C_1v62, and ``model_data_split`` 14.6, 13.4 and 22.5 %. Of these three corners only

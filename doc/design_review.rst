@@ -181,8 +181,11 @@ whose figures the README's results give.
      - moderate
      - The planted fault is the schematic cell's access device set back to 0.42 um while the
        drawn slice keeps 0.64 um, which the model's block runs feel and the read path does not.
-     - Planted fault ``bitcell_access_minimum``, caught by ``model_agreement``. The attempt is
-       kept in ``doc/failures/model_fault_replica_width.rst``.
+     - Planted fault ``bitcell_access_minimum``, caught by ``model_agreement`` until the array
+       was drawn. Since then the array's LVS refuses it before any model run, so it is listed
+       in the array's configuration and the model-moving fault stands open in
+       ``signoff/pending``. The attempt with the replica is kept in
+       ``doc/failures/model_fault_replica_width.rst``.
    * - ``.noise`` of the latch at a free balanced operating point with SAE high sits at the end
        of the decision, with a gain of 0.0044 from DL to the pair and no 3 dB point.
      - moderate

@@ -309,10 +309,13 @@ into `doc/checkerboard_tt.png`. The second runs the tests and the whole sign-off
 
 `make check` regenerates the typed-out netlists and decks and fails if they differ from the
 committed ones, runs the unit tests (`python3 -m unittest discover -s tests -t .`), builds the
-GDS of the bit-cell tile, the column and the slice from `layout/` with Magic (`make layout`),
-then runs `signoff run` on each configuration in `signoff/`. It prints each bench's run time,
-the slice's matched-net capacitances, the tile's figures, each drawn block's largest
-diffusion-to-tap distance and `signoff/pending`. `.ci/run` installs the distribution packages it needs and calls `make check`.
+GDS of the bit-cell tile, the column, the slice, the row decoder, the replica and the array from
+`layout/` with Magic (`make layout`), extracts the array and reduces its extraction for the
+macro's benches (`make extracted`), then runs `signoff run` on each configuration in `signoff/`:
+`array`, `reveille` and `slice`. It prints each bench's run time and their sum, the slice's
+matched-net capacitances, the array's line capacitances, the tile's figures, each drawn block's
+largest diffusion-to-tap distance, the sign-off's wall time with the machine's core count, and
+`signoff/pending`. `.ci/run` installs the distribution packages it needs and calls `make check`.
 
 These targets run outside CI, and their results are recorded in the documents named.
 
@@ -322,13 +325,15 @@ These targets run outside CI, and their results are recorded in the documents na
 | `make timing` | Setup, hold and the least CLK high of a write on the control block at ss, ff and fs | doc/input_timing.rst |
 | `make trim-guard` | The model bench at 1.62 V and 85 C for each process and at the specification's corners, and the shipped code of a 6-sigma die | doc/datasheet.rst, Trim |
 | `make datasheet-plots` | The datasheet's curves from the last `make check` | doc/*.png |
+| `make write-waveform` | The power bench's first write at ss_n40C_1v62 and ff_085C_1v98 | doc/write_precharge.png |
+| `make layout-plots` | Pictures of the array and the slice from their GDS | doc/array_layout.png, doc/slice_layout.png |
 
 ## Tools
 
 The project needs ngspice, Magic, GNU make, Python 3 with venv, Icarus Verilog, Yosys,
 OpenROAD with the OpenROAD flow scripts (`FLOW_HOME`, `/opt/orfs/flow` when unset), and
 `signoff`, the sign-off command that judges every bench against the specification's rows and
-runs the slice's DRC (KLayout and Magic) and LVS (Magic and netgen). Only a last line of
+runs the DRC (KLayout and Magic) and LVS (Magic and netgen) of the drawn array and slice. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. The Python packages (NumPy, Matplotlib and KLayout's module) are
 installed by the Makefile into `build/venv`.
@@ -337,14 +342,14 @@ installed by the Makefile into `build/venv`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One block a file, hand-written SPICE. `column`, `slice` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
-| `layout/` | Magic scripts, one block a file: `bitcell.tcl` (device procedures, cell, tap row), `column.tcl`, `slice.tcl` and the checked tile `tile.tcl`. Their GDS is built, never committed. |
-| `benches/` | ngspice decks. `checkerboard`, `address`, `margins` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
-| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the slice's capacitance report, the bit-cell tile's connectivity and capacitance report, the read model and its bench, the trim procedure and its check against the model, the self-test bench, the input-timing benches, and the deck text that the bench generator and the command benches share. |
+| `circuits/` | One block a file, hand-written SPICE. `column`, `slice`, `array` and `reveille_ram` are typed out by `scripts/generate_netlists.py` and say so. |
+| `layout/` | Magic scripts, one block a file: `bitcell.tcl` (device procedures, cell and its replica variants, tap row), `column.tcl`, `slice.tcl`, `row_decoder.tcl`, `replica.tcl`, the assembly `array.tcl` and the checked tile `tile.tcl`. Their GDS and extractions are built, never committed. |
+| `benches/` | ngspice decks. `checkerboard`, `address`, `margins`, `array_rw` and the whole-macro state benches are typed out by `scripts/generate_benches.py`. |
+| `reveille/` | Measurement code: waveform tables, the bit checker and access-edge finder, the butterfly square and write-margin flip finder, the capacitance report of extracted nets, the bit-cell tile's connectivity and capacitance report, the reduction of the array's extraction, the names of the macro's inner nets, the read model and its bench, the trim procedure and its check against the model, the self-test bench, the input-timing benches, and the deck text that the bench generator and the command benches share. |
 | `rtl/` | The March C- self-test controller, the behavioural macro model, the self-checking bench and the reset test. |
 | `flow/` | The OpenROAD flow settings, constraints and script for the self-test controller. |
 | `tests/` | Unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/`. |
-| `signoff/` | The sign-off configurations of the macro and the slice, the copies of the locked limits and the pending list. |
+| `signoff/` | The sign-off configurations of the macro, the array and the slice, the copies of the locked limits, the array's own limits and the pending list. |
 | `crossings/` | The configurations of the crossing corners and of the trim condition, outside CI. |
 | `characterisation/` | The configuration of the input-timing benches, outside CI. |
 | `doc/` | Datasheet, design review, cell sizing, corner crossings, input timing, notes on design failures and the plots. |

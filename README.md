@@ -48,29 +48,30 @@ benches) after the rising edge.
 ## Results
 
 Every figure below was printed by the bench named in its row during one `make check` on a clean
-clone of commit 1d365de, the run that `.ci/run` makes, on a machine with 8 cores. It ended
-`SIGNOFF PASS reveille` and `SIGNOFF PASS slice`, and every planted fault was caught. The four
-slices of the macro are simulated from their extracted layout (capacitance only) and the rest of
-the macro from the schematic with estimated wire loads, which the Source column calls "macro".
-The margins are the least of 100 mismatch samples at each corner, on the schematic cell. The
-model row compares the Python model on its block runs with the read path in transistors, with
-the slice extracted. The self-test and flow rows have no corner and stand in the first column.
-Every other figure comes from nominal devices. The datasheet gives the same figures with the
-model's parameters at each corner.
+clone of commit d51f2c0, the run that `.ci/run` makes, on a machine with 8 cores. It ended
+`SIGNOFF PASS array`, `SIGNOFF PASS reveille` and `SIGNOFF PASS slice`, and every planted fault
+listed was caught. The array (row decoder, replica column, four slices and twelve columns) is
+simulated from its extracted layout (capacitance only, with parallel fingers merged and couplings
+under 0.01 fF grounded), and control, trim delay and power control from the schematic with
+estimated wire loads, which the Source column calls "macro". The margins are the least of 100
+mismatch samples at each corner, on the schematic cell. The model rows compare the Python model
+on its block runs with the read path in transistors on the extracted array. The self-test and flow
+rows have no corner and stand in the first column. Every other figure comes from nominal devices.
+The datasheet gives the same figures with the model's parameters at each corner.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | Checkerboard and inverse at typical, bits correct | 512 min | 512 |  |  |  |  | macro | checkerboard |
 | Checkerboard and inverse, bits correct | 512 min | 512 | 512 | 512 | 512 | 512 | macro | checkerboard |
-| Access time, worst read (ns) | 5.0 max | 1.27 | 1.89 | 1.00 | 1.56 | 1.57 | macro | checkerboard |
+| Access time, worst read (ns) | 5.0 max | 1.53 | 2.34 | 1.17 | 1.84 | 1.83 | macro | checkerboard |
 | RSNM at 1.62 V, least of 100 samples (mV) | 90 min | 297 | 323 | 264 | 228 | 355 | schematic | margins |
 | Write margin at 1.62 V, least of 100 samples (mV) | 250 min | 547 | 522 | 569 | 651 | 440 | schematic | margins |
-| Bit-line split at SAE at the shipped code (mV) | 120 min | 1582 | 1484 | 1703 | 1452 | 1379 | macro | trim |
-| Wake-up, PD to Q of the first read (ns) | 20 max | 13.1 | 13.7 | 12.9 | 13.5 | 13.4 | macro | wake |
+| Bit-line split at SAE at the shipped code (mV) | 120 min | 1456 | 1397 | 1559 | 1336 | 1300 | macro | trim |
+| Wake-up, PD to Q of the first read (ns) | 20 max | 13.4 | 14.2 | 13.1 | 13.8 | 13.7 | macro | wake |
 | Array-rail current in retention (uA) | 4 max |  |  | 0.42 |  |  | macro | retention |
-| Supply current at 50 MHz (uA) | 150 max | 98.5 |  |  |  |  | macro | power |
+| Supply current at 50 MHz (uA) | 150 max | 123.0 |  |  |  |  | macro | power |
 | Hold SNM at 0.9 V, stretch (mV) | 80 min | 384 | 402 | 355 | 353 | 336 | schematic | hold |
-| Model against transistors, split at SAE (%) | 15 max | 2.07 | 1.49 | 3.76 | 1.84 | 3.58 | model against read path | model |
+| Model against transistors, split at SAE (%) | 15 max | 2.02 | 2.19 | 1.61 | 2.96 | 1.97 | model against read path | model |
 | Self-test bench, failures | 0 max | 0 |  |  |  |  | logic | bist |
 | Outputs unknown after reset | 0 max | 0 |  |  |  |  | logic | bist |
 | Routed controller, violations | 0 max | 0 |  |  |  |  | logic | flow |
@@ -79,14 +80,30 @@ model's parameters at each corner.
 | Address pass, bits correct | 256 min | 256 |  |  |  |  | macro | address |
 | Q held through writes | 64 min | 64 | 64 | 64 | 64 | 64 | macro | checkerboard |
 | Cells kept through wake-up | 256 min | 256 | 256 | 256 | 256 | 256 | macro | wake |
-| Word-line peak before the first edge (mV) | 100 max | 9.5 | 6.3 | 14.7 | 8.6 | 6.0 | macro | wake |
-| VDDP at release (mV) | 100 max | 13.9 | 15.4 | 15.8 | 18.5 | 7.9 | macro | wake |
+| Word-line peak before the first edge (mV) | 100 max | 19.1 | 18.1 | 25.2 | 15.0 | 16.9 | macro | wake |
+| VDDP at release (mV) | 100 max | 11.4 | 12.5 | 12.7 | 14.4 | 7.1 | macro | wake |
 | Word lines wrong, row decoder | 0 max | 0 | 0 | 0 | 0 | 0 | schematic | row_decoder |
 | Bit group reads correct | 4 min | 4 | 4 | 4 | 4 | 4 | schematic | column |
 | Trim delay rises with the code | 1 min | 1 | 1 | 1 | 1 | 1 | schematic | trim_delay |
 | Release to VDDP detector (ns) | 5 max | 1.89 | 2.68 | 1.42 | 2.37 | 2.29 | schematic | power_control |
 | Release to HOLD low (ns) | 8 max | 3.55 | 5.12 | 2.70 | 4.64 | 4.23 | schematic | power_control |
+| Model against transistors, replica trip (%) | 15 max | 8.53 | 10.67 | 10.37 | 7.59 | 12.51 | model against read path | model |
+| Model against transistors, SAE time (%) | 15 max | 4.30 | 3.96 | 5.26 | 3.31 | 6.75 | model against read path | model |
+| Model against transistors, data-line split (%) | 15 max | 4.06 | 3.75 | 4.72 | 5.71 | 4.05 | model against read path | model |
+| Array alone, bits correct | 16 min | 16 | 16 | 16 | 16 | 16 | extracted array | array_rw |
 | Slice alone, reads correct | 4 min | 4 | 4 | 4 | 4 | 4 | extracted slice | slice_rw |
+
+Against the clean-clone run of 1d365de, where twelve columns, the decoder and the replica ran
+from schematic with estimated loads, the whole extracted array moved three figures. The access
+time rose by 17 to 24 % (1.89 to 2.34 ns at ss_n40C_1v62), mostly on the word line, whose
+extracted wiring is 24.6 fF where the schematic columns and the four drawn slices gave about
+6.6 fF, so that WLEN to the word line now takes 0.56 ns at ss_n40C_1v62 against 0.35 ns. The
+split at SAE fell by 6 to 9 %, since the drawn bit line is heavier and the replica's trip later.
+The supply current rose from 98.5 to 123.0 uA. WDEN waiting for PRE_B accounts for about 4 uA of
+it at ss_n40C_1v62 (the written cell first reads its old value onto the bit line that the driver
+leaves alone), and the drawn wiring for the rest: word lines, bit lines, data lines, the select
+straps and the replica's lines all carry more capacitance than their estimates. Every figure
+stays within its limit.
 
 The read butterfly holds both bit lines at VDD with bench sources while the rest of the column
 stays attached. The write margin ramps one bit line of a closed cell from VDD to 0 V in 400 ns at
@@ -141,14 +158,15 @@ for PRE_B (`make timing` on bc8682f, schematic, doc/input_timing.rst).
 ### Access path at the first read
 
 The checkerboard bench also prints the time of each stage of the first read, each from the
-previous one.
+previous one, in the same run. At ss_n40C_1v62 the replica bit line to SAE takes 0.65 ns against
+the budget's 0.60 ns, and the whole access 2.34 ns stays within the budget's total of 3.50 ns.
 
 | Stage (ns) | Budget at ss | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | sf_085C_1v62 | fs_n40C_1v62 |
 |---|---|---|---|---|---|---|
-| CLK to WLEN | 0.35 | 0.22 | 0.33 | 0.18 | 0.26 | 0.27 |
-| WLEN to word line | 0.85 | 0.23 | 0.35 | 0.19 | 0.29 | 0.28 |
-| Word line to replica bit line at VDD/2 | 0.60 | 0.05 | 0.09 | 0.04 | 0.06 | 0.08 |
-| Replica bit line to SAE, code 1 | 0.60 | 0.37 | 0.51 | 0.29 | 0.44 | 0.41 |
+| CLK to WLEN | 0.35 | 0.25 | 0.36 | 0.20 | 0.30 | 0.30 |
+| WLEN to word line | 0.85 | 0.36 | 0.56 | 0.27 | 0.44 | 0.43 |
+| Word line to replica bit line at VDD/2 | 0.60 | 0.07 | 0.11 | 0.04 | 0.07 | 0.09 |
+| Replica bit line to SAE, code 1 | 0.60 | 0.40 | 0.65 | 0.32 | 0.51 | 0.48 |
 
 ### Layout
 

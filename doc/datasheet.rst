@@ -791,14 +791,16 @@ corners of the standard-cell library with a 5 % derate.
 Results
 -------
 
-Every figure below comes from one ``make check`` on a clean clone of commit 1d365de, the run that
+Every figure below comes from one ``make check`` on a clean clone of commit d51f2c0, the run that
 ``.ci/run`` makes, unless its row names another run. The Source column says what was simulated.
-"Macro" is the whole macro in transistors with its four slices from their extracted layout
-(capacitance only) and every other block from its schematic with estimated wire loads.
-"Schematic" is a bench of schematic blocks, "slice" the extracted slice alone, "model" the Python
-model on block runs at the corner, and "logic" the controller's RTL or its routed netlist. The
-margins are the least of 100 mismatch samples at 1.62 V. The model's offset sigma comes from 40
-mismatch samples. Every other figure comes from nominal devices.
+"Macro" is the whole macro in transistors with the array (row decoder, replica, slices and
+columns) from its extracted layout (capacitance only, with parallel fingers merged and couplings
+under 0.01 fF grounded) and control, trim delay and power control from their schematics with
+estimated wire loads. "Schematic" is a bench of schematic blocks, "array" and "slice" the
+extracted block alone, "model" the Python model on block runs at the corner, and "logic" the
+controller's RTL or its routed netlist. The margins are the least of 100 mismatch samples at
+1.62 V. The model's offset sigma comes from 40 mismatch samples. Every other figure comes from
+nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -832,11 +834,11 @@ mismatch samples. Every other figure comes from nominal devices.
      - checkerboard
    * - Access time, worst read (ns)
      - 5.0 max
-     - 1.27
-     - 1.89
-     - 1.00
-     - 1.56
-     - 1.57
+     - 1.53
+     - 2.34
+     - 1.17
+     - 1.84
+     - 1.83
      - macro
      - checkerboard
    * - RSNM at 1.62 V, least of 100 samples (mV)
@@ -859,20 +861,20 @@ mismatch samples. Every other figure comes from nominal devices.
      - margins
    * - Bit-line split at SAE at the shipped code (mV)
      - 120 min
-     - 1582
-     - 1484
-     - 1703
-     - 1452
-     - 1379
+     - 1456
+     - 1397
+     - 1559
+     - 1336
+     - 1300
      - macro
      - trim
    * - Wake-up, PD to Q of the first read (ns)
      - 20 max
-     - 13.1
-     - 13.7
-     - 12.9
-     - 13.5
      - 13.4
+     - 14.2
+     - 13.1
+     - 13.8
+     - 13.7
      - macro
      - wake
    * - Array-rail current in retention (uA)
@@ -886,7 +888,7 @@ mismatch samples. Every other figure comes from nominal devices.
      - retention
    * - Supply current at 50 MHz (uA)
      - 150 max
-     - 98.5
+     - 123.0
      -
      -
      -
@@ -904,11 +906,11 @@ mismatch samples. Every other figure comes from nominal devices.
      - hold
    * - Model against transistors, split at SAE (%)
      - 15 max
-     - 2.07
-     - 1.49
-     - 3.76
-     - 1.84
-     - 3.58
+     - 2.02
+     - 2.19
+     - 1.61
+     - 2.96
+     - 1.97
      - model against read path
      - model
    * - Self-test bench, failures
@@ -985,20 +987,20 @@ mismatch samples. Every other figure comes from nominal devices.
      - wake
    * - Word-line peak before the first edge (mV)
      - 100 max
-     - 9.5
-     - 6.3
-     - 14.7
-     - 8.6
-     - 6.0
+     - 19.1
+     - 18.1
+     - 25.2
+     - 15.0
+     - 16.9
      - macro
      - wake
    * - VDDP at release (mV)
      - 100 max
-     - 13.9
-     - 15.4
-     - 15.8
-     - 18.5
-     - 7.9
+     - 11.4
+     - 12.5
+     - 12.7
+     - 14.4
+     - 7.1
      - macro
      - wake
    * - Word lines wrong, row decoder
@@ -1046,6 +1048,42 @@ mismatch samples. Every other figure comes from nominal devices.
      - 4.23
      - schematic
      - power_control
+   * - Model against transistors, replica trip (%)
+     - 15 max
+     - 8.53
+     - 10.67
+     - 10.37
+     - 7.59
+     - 12.51
+     - model against read path
+     - model
+   * - Model against transistors, SAE time (%)
+     - 15 max
+     - 4.30
+     - 3.96
+     - 5.26
+     - 3.31
+     - 6.75
+     - model against read path
+     - model
+   * - Model against transistors, data-line split (%)
+     - 15 max
+     - 4.06
+     - 3.75
+     - 4.72
+     - 5.71
+     - 4.05
+     - model against read path
+     - model
+   * - Array alone, bits correct
+     - 16 min
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - array
+     - array_rw
    * - Slice alone, reads correct
      - 4 min
      - 4

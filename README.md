@@ -270,45 +270,46 @@ extraction as it is.
 ### Run time
 
 `make check` prints, for every bench, its runs, its longest run, the sum of its runs and its peak
-memory, as ngspice's own `rusage` reports them. ngspice 45 here prints the elapsed time of a run
-and no CPU time. It equals the CPU time only while each run has a core to itself, which holds
-when signoff runs as many simulations as there are cores. The architecture's CI budget holds the
-sum at most 11,000 s, aims at 8,000 s, and holds every run within 30 minutes.
+memory, as ngspice's own `rusage` reports them, then the sum over all benches and the sign-off's
+wall time with the machine's core count. ngspice 45 here prints the elapsed time of a run and no
+CPU time. It equals the CPU time only while each run has a core to itself, which holds when
+signoff runs as many simulations as there are cores. Machines of one kind differ about twofold in
+speed, so the architecture's CI budget is a ratio to fcd44bd on the same machine: at most 115 %
+with the array drawn. Both clean clones below ran on one machine with 8 cores, one after the
+other with nothing else running.
 
-| Bench | Runs | Longest run (s) | All runs (s) | Peak memory (MB) |
-|---|---|---|---|---|
-| checkerboard | 5 | 1380.4 | 6532.8 | 2037 |
-| margins | 500 | 4.2 | 1175.0 | 337 |
-| address | 1 | 644.9 | 644.9 | 2033 |
-| trim | 5 | 143.8 | 603.3 | 2031 |
-| model | 40 | 24.0 | 262.4 | 905 |
-| planted fault bitcell_access_minimum (model) | 40 | 19.6 | 242.1 | 905 |
-| wake | 5 | 41.2 | 165.0 | 2031 |
-| row_decoder | 5 | 32.7 | 147.1 | 576 |
-| planted fault row_decoder_a3_low | 5 | 30.1 | 138.3 | 576 |
-| column | 5 | 24.6 | 104.6 | 716 |
-| power | 1 | 94.4 | 94.4 | 2030 |
-| trim_delay | 5 | 7.7 | 37.0 | 227 |
-| retention | 1 | 22.3 | 22.3 | 2030 |
-| slice_rw | 5 | 3.9 | 19.1 | 158 |
-| power_control | 5 | 1.8 | 8.1 | 141 |
-| hold | 5 | 1.2 | 5.4 | 109 |
-| All ngspice runs | 633 | 1380.4 | 10201.8 | |
+| Bench | Runs | Longest run (s) | All runs (s) | Peak memory (MB) | fcd44bd, all runs (s) |
+|---|---|---|---|---|---|
+| checkerboard | 5 | 1457.5 | 6832.1 | 2032 | 5961.6 |
+| margins | 500 | 3.3 | 1133.0 | 337 | 1150.0 |
+| model | 45 | 78.4 | 822.6 | 1803 | 245.1 |
+| planted fault bitcell_access_minimum (model) |  |  |  |  | 239.0 |
+| address | 1 | 642.6 | 642.6 | 2028 | 621.0 |
+| trim | 5 | 141.1 | 627.9 | 2025 | 516.2 |
+| array_rw | 5 | 112.0 | 534.0 | 2276 |  |
+| wake | 5 | 44.2 | 189.2 | 2025 | 147.1 |
+| row_decoder | 5 | 25.4 | 124.7 | 577 | 150.6 |
+| planted fault row_decoder_a3_low | 5 | 25.2 | 124.2 | 576 | 140.5 |
+| power | 1 | 96.3 | 96.3 | 2025 | 75.1 |
+| column | 5 | 20.7 | 87.5 | 716 | 98.2 |
+| trim_delay | 5 | 7.8 | 37.6 | 227 | 36.8 |
+| retention | 1 | 24.9 | 24.9 | 2024 | 19.9 |
+| slice_rw | 5 | 4.1 | 19.4 | 159 | 19.2 |
+| power_control | 5 | 1.9 | 8.7 | 141 | 8.1 |
+| hold | 5 | 1.3 | 6.1 | 109 | 5.7 |
+| All ngspice runs | 603 | 1457.5 | 11310.9 | | 9434.0 |
 
-The sum of 10,202 s is within the ceiling and 2,202 s over the aim. The checkerboard at five
-corners takes almost two thirds of it, at about 5 s a cycle of the whole macro, and its 256
-cycles are the specification's pattern. The model bench and its planted fault add 505 s. The
-longest run, the checkerboard at ss_n40C_1v62, took 23 minutes. The self-test bench and the
-flow run no ngspice and print their own wall time, 0.2 s and 92 s. The whole `.ci/run` took
-1,626 s (27 minutes) on 8 cores. A 2-core machine was not tried. From the sum it would take
-about 85 minutes of the 120 that a landing allows.
-
-Since the model bench reads on the array and takes the replica path's samples, it costs more.
-Timed side by side on one machine at ss_n40C_1v62, one core each, it summed 59.0 s of ngspice time
-in 8 runs on commit fcd44bd and 117.0 s in 9 runs on commit ed38ace. The read path on the array
-takes 48.8 s of that (18.6 s on the bit group before), the offset samples 32.6 s (26.3 s), the
-nominal runs 12.7 s (7.7 s) and the replica path's new samples 12.5 s. At that ratio of 2.0 the
-model bench and its planted fault, 505 s in the sum above, would take about 1,000 s.
+The clean-clone `.ci/run` of d51f2c0 took 31 minutes 23 s, with 1,857 s of sign-off wall time,
+and that of fcd44bd 25 minutes 49 s. The sum of 11,310.9 s is 119.9 % of fcd44bd's 9,434.0 s,
+over the 115 % that the array's landing may take, and stands in `signoff/pending` as
+`ci_budget`. The extracted array costs the checkerboard 870 s more, the model bench, which now
+reads the extracted array and takes its word lines and line loads from it, 339 s more than the
+bench and its planted fault took before, and the array's own bench adds 534 s.
+doc/failures/ci_budget_array.rst records what was tried. Before the array went into the macro's
+benches, the power bench at tt_027C_1v80 was timed beside the same bench on fcd44bd: Magic's
+extraction of the array as it comes took 139.3 s against 71.6 s, and the reduced extraction that
+the benches now take 97.0 s against 81.6 s. A 2-core machine was not tried. From the sum it
+would need about 95 minutes of the 120 that a landing allows, on a machine as fast as this one.
 
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
 keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.

@@ -280,8 +280,11 @@ names a run without a commit, it is the clean-clone ``make check`` whose figures
        slower machine of the same kind.
      - serious
      - The budget is a ratio to fcd44bd on the same machine, and ``make check`` prints the sum
-       and the wall time. Each new extraction was timed on a short run first.
-     - README, Run time.
+       and the wall time. Each new extraction was timed on a short run first, and the array's
+       extraction is reduced for the macro's benches.
+     - Clean clones of fcd44bd and d51f2c0 on one 8-core machine summed 9,434.0 s and 11,310.9 s,
+       119.9 % against 115 %. The row ``ci_budget`` stays in ``signoff/pending`` with the three
+       attempts in ``doc/failures/ci_budget_array.rst``.
    * - The model bench's standalone column, replica and decoder would run from schematic with no
        wiring once the array replaces the slice.
      - moderate

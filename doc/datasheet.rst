@@ -1290,7 +1290,7 @@ runs of the clean-clone ``make check`` named above. The layout pictures were dra
 
    Bit-line split at SAE against the trim code, model and the read path on the array, and the
    margin of a die at 3 sigma in latch offset sigmas (model, ``model`` bench at the five corners
-   on commit ed38ace).
+   with the array extracted).
 
 .. figure:: access_corners.png
 

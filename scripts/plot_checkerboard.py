@@ -51,7 +51,7 @@ def main():
         axis.set_ylabel(label, rotation=0, ha="right")
         axis.grid(True, alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title(f"checkerboard reads at {args.corner}, schematic with the extracted slice (V)")
+    axes[0].set_title(f"checkerboard reads at {args.corner}, macro with the extracted array (V)")
     figure.tight_layout()
     figure.savefig(args.png, dpi=80)
     return 0

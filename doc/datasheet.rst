@@ -161,12 +161,13 @@ every input 1 ns after the rising edge and hold CLK high for 10 ns.
      - t_CKHR
      - not characterised
      - CLK falling ends a read's word line as it ends a write's, so CLK must stay high past SAE.
-       SAE follows CLK by 1.28 ns at ss_n40C_1v62 and code 1 in the checkerboard run. Only
-       10 ns was simulated.
+       SAE follows CLK by 1.69 ns at ss_n40C_1v62 and code 1 in the checkerboard run of d51f2c0
+       with the array extracted. Only 10 ns was simulated.
    * - CLK rising to Q
      - t_ACC
      - 5.0 ns max
-     - Worst read 1.89 ns at ss_n40C_1v62 and 1.00 ns at ff_085C_1v98 (macro, ``checkerboard``)
+     - Worst read 2.34 ns at ss_n40C_1v62 and 1.17 ns at ff_085C_1v98 (macro with the array
+       extracted, ``checkerboard``)
    * - PD falling to the first CLK rising
      - t_PDCK
      - 12 ns min
@@ -174,7 +175,8 @@ every input 1 ns after the rising edge and hold CLK high for 10 ns.
    * - PD falling to Q of the first read
      - t_WAKE
      - 20 ns max
-     - 13.7 ns at ss_n40C_1v62 and 12.9 ns at ff_085C_1v98 (macro, ``wake``)
+     - 14.2 ns at ss_n40C_1v62 and 13.1 ns at ff_085C_1v98 (macro with the array extracted,
+       ``wake``)
    * - VDDA ramp from 1.0 V to VDD at release
      - t_RAMP
      - 5 ns max

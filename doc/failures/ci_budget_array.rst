@@ -57,4 +57,10 @@ Attempts.
    longer run Magic's extraction as it is, which is the check that the reduction leaves the
    array's function alone, so it was not kept.
 
+A second clean clone, of 77a3ba4, which differs from d51f2c0 only in documents, pictures, the
+pending list and a plot title, summed 11,917.4 s in 33 minutes 9 s, 126.3 %. Between the two runs
+of the same code the checkerboard moved by 6 %, the address pass by 16 % and the decoder's planted
+fault, which nothing here changed, by 44 %, so one pair of runs on this machine fixes the ratio to
+within several percent only.
+
 The figure stays in ``signoff/pending`` as ``ci_budget`` with its best value, 119.9 %.

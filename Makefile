@@ -87,7 +87,7 @@ CROSSINGS = crossings/reveille_crossings.toml
 CROSSINGS_OUT = build/crossings
 CROSSINGS_CORES = 2
 
-crossings: netlists layout
+crossings: netlists extracted
 	@status=0; \
 	signoff sim $(CROSSINGS) row_decoder column trim_delay power_control wake -j $(CROSSINGS_CORES) \
 	    --out $(CROSSINGS_OUT)/blocks || status=1; \
@@ -103,7 +103,7 @@ TRIM_GUARD = crossings/trim_conditions.toml
 TRIM_GUARD_OUT = build/trim_guard
 TRIM_GUARD_CORES = 2
 
-trim-guard: netlists layout
+trim-guard: netlists extracted
 	@status=0; \
 	signoff sim $(TRIM_GUARD) model -j $(TRIM_GUARD_CORES) --out $(TRIM_GUARD_OUT)/trim || status=1; \
 	signoff sim signoff/reveille.toml model -j $(TRIM_GUARD_CORES) --out $(TRIM_GUARD_OUT)/corners || status=1; \
@@ -114,7 +114,7 @@ trim-guard: netlists layout
 # the first write of the power bench at the slow and fast corners, outside CI, to show WDEN after PRE_B
 WRITE_OUT = build/write
 
-write-waveform: netlists layout
+write-waveform: netlists extracted
 	signoff sim signoff/reveille.toml power --corner ss_n40C_1v62,ff_085C_1v98 -j 2 --out $(WRITE_OUT)
 	python3 scripts/plot_write.py doc/write_precharge.png \
 	    ss_n40C_1v62=$(WRITE_OUT)/spec/power/ss_n40C_1v62/power.txt \

@@ -93,6 +93,9 @@ Results
 Every figure below was printed by one ``make timing`` run on the sources committed as bc8682f,
 in which WDEN waits for PRE_B and the hold check of D watches the write driver's gates. All
 figures come from the schematic of the control block with the loads above, on nominal devices.
+The columns then still carried their estimated wire loads. Once the array was drawn, the bench
+took the wiring of the array's extraction in their place, and ``write_time`` gave 0.410 ns at
+ss_n40C_1v62 against 0.415 ns below.
 
 .. list-table::
    :header-rows: 1

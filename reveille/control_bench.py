@@ -110,6 +110,18 @@ def access_pair():
             ".ends access_pair"]
 
 
+# Wiring of the drawn array, which the schematic column and replica no longer carry, from the
+# extraction of the array at commit 36c9f88: a column's bit lines, its share of a bit group's data
+# lines, its share of each word line, and the replica's lines.
+COLUMN_WIRES = {"BL": "7.2f", "BLB": "7.2f", "DL": "3.1f", "DLB": "3.1f"}
+WORD_LINE_WIRE = "1.5f"
+REPLICA_WIRES = {"RWL": "22.8f", "RBL": "9.3f", "RBLB": "9.3f", "RDL": "5.1f", "RDLB": "5.4f"}
+
+
+def wire_loads(wires, ground="VSS"):
+    return [f"CWIRE_{net} {net} {ground} {value}" for net, value in wires.items()]
+
+
 def loaded_column():
     """The macro's column with its wire loads, cut to its access devices outside the cell rows."""
     lines = []
@@ -123,6 +135,8 @@ def loaded_column():
         if not inside or not fields or line.startswith("*"):
             continue
         if fields[0] == ".ends":
+            lines += wire_loads(COLUMN_WIRES)
+            lines += wire_loads({f"WL{row}": WORD_LINE_WIRE for row in range(ROWS)})
             lines.append(".ends loaded_column")
             break
         if fields[0].startswith("XCELL"):
@@ -134,6 +148,18 @@ def loaded_column():
     if not inside or lines[-1] != ".ends loaded_column":
         raise MeasureError("circuits/column.spice holds no whole column subcircuit")
     return lines
+
+
+def loaded_replica():
+    """The macro's replica with the drawn array's wiring on its lines."""
+    lines = (CIRCUITS / "replica.spice").read_text().splitlines()
+    ends = [n for n, line in enumerate(lines) if line.split()[:1] == [".ends"]]
+    opening = [n for n, line in enumerate(lines) if line.startswith(".subckt replica ")]
+    if len(ends) != 1 or len(opening) != 1:
+        raise MeasureError("circuits/replica.spice holds no single replica subcircuit")
+    body = lines[opening[0]:ends[0]]
+    body[0] = body[0].replace(".subckt replica ", ".subckt loaded_replica ", 1)
+    return body + wire_loads(REPLICA_WIRES) + [".ends loaded_replica"]
 
 
 def netlist():
@@ -149,7 +175,7 @@ def netlist():
              + " ".join(f"q{b}" for b in range(BITS)) + " vddp 0 control", "",
              "* row decoder and sense timing",
              f"XDECODER ra0 ra1 ra2 ra3 wlen hold {word_lines} vddp 0 row_decoder",
-             "XREPLICA wlen hold rbl_trip pre_b vdda vddp 0 replica",
+             "XREPLICA wlen hold rbl_trip pre_b vdda vddp 0 loaded_replica",
              "XTRIM rbl_trip trip_delayed trim0 trim1 trim2 vddp 0 trim_delay"]
     for i in range(3):
         lines.append(f"VTRIM{i} trim{i} 0 {high(patterns.bit(TRIM_CODE, i))}")
@@ -186,7 +212,8 @@ def presets(contents, rail):
 def deck(title, header, cells, waves, contents, probes, stop, table):
     lines = [title, f".include {header}", f".include {cells}"]
     lines += [f".include {CIRCUITS / name}.spice" for name in HIERARCHY]
-    lines += [""] + access_pair() + [""] + loaded_column() + [""] + netlist() + [""] + drivers(waves)
+    lines += [""] + access_pair() + [""] + loaded_column() + [""] + loaded_replica() + [""] + netlist()
+    lines += [""] + drivers(waves)
     lines += ["", "* whole cells preset"] + presets(contents, "{vdd}")
     lines += ["", "* solver, with bypass left off", OPTIONS, "",
               ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes),

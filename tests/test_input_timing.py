@@ -172,6 +172,18 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(len(pairs), 14)
         self.assertEqual(len([line for line in lines if line.startswith(".ic ")]), 32)
 
+    def test_column_and_replica_carry_the_drawn_wiring(self):
+        lines = self.deck()
+        column = lines[lines.index(next(line for line in lines if line.startswith(".subckt loaded_column"))):]
+        column = column[:column.index(".ends loaded_column")]
+        wires = {line.split()[1] for line in column if line.startswith("CWIRE_")}
+        self.assertEqual(wires, {"BL", "BLB", "DL", "DLB"} | {f"WL{row}" for row in range(16)})
+        replica = lines[lines.index(next(line for line in lines if line.startswith(".subckt loaded_replica"))):]
+        replica = replica[:replica.index(".ends loaded_replica")]
+        self.assertIn("CWIRE_RWL RWL VSS 22.8f", replica)
+        self.assertIn("CWIRE_RBL RBL VSS 9.3f", replica)
+        self.assertTrue([line for line in lines if " loaded_replica" in line and line.startswith("XREPLICA")])
+
     def test_access_pair_has_the_cell_access_device(self):
         pair = control_bench.access_pair()
         self.assertTrue(all("w=0.64 l=0.15" in line for line in pair if line.startswith("X")))

@@ -61,6 +61,7 @@ A second clean clone, of 77a3ba4, which differs from d51f2c0 only in documents, 
 pending list and a plot title, summed 11,917.4 s in 33 minutes 9 s, 126.3 %. Between the two runs
 of the same code the checkerboard moved by 6 %, the address pass by 16 % and the decoder's planted
 fault, which nothing here changed, by 44 %, so one pair of runs on this machine fixes the ratio to
-within several percent only.
+within several percent only. A third clean clone, of 1b1e8b8, which gives the characterisation
+bench the array's wiring and changes no CI bench, summed 11,981.2 s in 32 minutes 34 s, 127.0 %.
 
 The figure stays in ``signoff/pending`` as ``ci_budget`` with its best value, 119.9 %.

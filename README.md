@@ -304,7 +304,8 @@ and that of fcd44bd 25 minutes 49 s. The sum of 11,310.9 s is 119.9 % of fcd44bd
 over the 115 % that the array's landing may take, and stands in `signoff/pending` as
 `ci_budget`. A second clean clone, of 77a3ba4, which changes only documents, summed 11,917.4 s
 (126.3 %) in 33 minutes 9 s, and benches that nothing changed moved by up to 44 % between the two
-runs, so the ratio is known to within several percent only. The extracted array costs the checkerboard 870 s more, the model bench, which now
+runs, so the ratio is known to within several percent only. A third, of 1b1e8b8, summed
+11,981.2 s (127.0 %) in 32 minutes 34 s. The extracted array costs the checkerboard 870 s more, the model bench, which now
 reads the extracted array and takes its word lines and line loads from it, 339 s more than the
 bench and its planted fault took before, and the array's own bench adds 534 s.
 doc/failures/ci_budget_array.rst records what was tried. Before the array went into the macro's

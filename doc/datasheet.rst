@@ -59,7 +59,8 @@ Ports
      - Sense-enable delay code, static, 0 is the shortest delay
    * - PD
      - input
-     - High turns the header off and clamps every word line low, always-on domain
+     - High turns the header off and clamps every word line low, always-on domain. CE, WE, A and D
+       must be low while PD is high
    * - Q[3:0]
      - output
      - Read data, held until the next read, 0 after wake-up, undefined while PD is high
@@ -96,9 +97,11 @@ passed.
 Retention and wake-up
 ---------------------
 
-The chip ends the last access, raises PD and then lowers VDDA to 1.0 V. PD turns the header off
-and raises HOLD at once. HOLD clamps every word line low, the replica's too, and resets the input
-latches, the cycle latch, WDEN, the SAE path and the output latch. VDDP then decays through
+The chip ends the last access, raises PD and then lowers VDDA to 1.0 V. CE, WE, A[5:0] and D[3:0]
+must be held low while PD is high. An input held high feeds VDDP through its input latch, so VDDP
+does not decay and the pin draws current from its driver. PD turns the header off and raises HOLD
+at once. HOLD clamps every word line low, the replica's too, and resets the input latches, the
+cycle latch, WDEN, the SAE path and the output latch. With those inputs low, VDDP decays through
 leakage. The array keeps its data on VDDA.
 
 At release the chip lowers PD and ramps VDDA back to VDD within 5 ns. The header recharges VDDP,
@@ -198,6 +201,8 @@ Operating conditions
      - 1.0 V, with PD high
    * - VDDA ramp at release
      - back to VDD within 5 ns of PD falling
+   * - CE, WE, A and D while PD is high
+     - low
    * - Junction temperature
      - -40 C to 85 C
    * - Clock
@@ -219,9 +224,11 @@ comes 104 to 144 ps later, depending on the corner. The steps between neighbouri
 the procedure below, which ``reveille/trim.py`` carries out on the tester's reads.
 
 1. Hold VDD and VDDA at 1.62 V and the die at 85 C, the condition of least split.
-2. Write the checkerboard, then read all 64 words in address order at code 0, at code 1 and so on
-   up to code 7, and record every read as a row ``code,expected,read`` of a UTF-8 text file, the
-   words in hexadecimal or decimal. Lines that begin with ``#`` are comments.
+2. Write the checkerboard, in which cell (row, column) holds (row + column) mod 2, so that word A
+   holds 0xF when A[2] xor A[0] is 1 and 0x0 otherwise. Then read all 64 words in address order
+   at code 0, at code 1 and so on up to code 7, and record every read as a row
+   ``code,expected,read`` of a UTF-8 text file, the words in hexadecimal or decimal. Lines that
+   begin with ``#`` are comments.
 3. Run ``python3 -m reveille.trim FILE``. It takes the smallest code at which every read is
    right and adds one guard code.
 4. Program the code it prints as ``code = N``.

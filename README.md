@@ -34,7 +34,7 @@ self-test controller, every row's figure at every corner and the main curves.
 | A[5:0] | input | A[5:2] selects the row, A[1:0] the column within each bit group |
 | D[3:0] | input | Write data |
 | TRIM[2:0] | input | Sense-enable delay code, static, 0 is the shortest delay |
-| PD | input | High turns the header off and clamps every word line low |
+| PD | input | High turns the header off and clamps every word line low. CE, WE, A and D must be low while PD is high |
 | Q[3:0] | output | Read data, held until the next read, 0 after wake-up |
 | VDD | supply | 1.62 V to 1.98 V |
 | VDDA | supply | Array rail, VDD in operation and 1.0 V in retention |

@@ -217,11 +217,14 @@ NMOS and slow PMOS, and ``fs`` the reverse.
 Trim
 ----
 
-TRIM[2:0] sets the delay from the replica's trip to SAE. Code 0 is the shortest delay, and code 7
-comes 104 to 144 ps later, depending on the corner. The steps between neighbouring codes are 4 to
-40 ps and not equal, but every code is later than the one below it (row ``trim_monotonic`` and the
-``model`` bench's block run of trim_delay). The code is static and is set once for each die by
-the procedure below, which ``reveille/trim.py`` carries out on the tester's reads.
+TRIM[2:0] sets the delay from the replica's trip to SAE. On the ``trim_delay`` bench
+(schematic), trim_delay's output at code 7 comes 120 to 182 ps after code 0, depending on the
+corner, and each code comes 13 to 39 ps after the one below it (row ``trim_monotonic``). The ``model`` bench's block run from the replica's trip to SAE, which adds
+the SAE gate and buffer and the extracted array's wiring on RBL_TRIP and SAE, gives 88 to 122 ps
+from code 0 to code 7. In that run code 1 comes 1.1 ps before code 0 at tt_027C_1v80, and every
+other step is 5.5 to 28.1 ps. Both figures come from ``signoff sim`` runs of commit 864d519, whose
+circuits are those of d51f2c0. The code is static and is set once for each die by the procedure
+below, which ``reveille/trim.py`` carries out on the tester's reads.
 
 1. Hold VDD and VDDA at 1.62 V and the die at 85 C, the condition of least split.
 2. Write the checkerboard, in which cell (row, column) holds (row + column) mod 2, so that word A

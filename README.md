@@ -312,7 +312,16 @@ doc/failures/ci_budget_array.rst records what was tried. Before the array went i
 benches, the power bench at tt_027C_1v80 was timed beside the same bench on fcd44bd: Magic's
 extraction of the array as it comes took 139.3 s against 71.6 s, and the reduced extraction that
 the benches now take 97.0 s against 81.6 s. A 2-core machine was not tried. From the sum it
-would need about 95 minutes of the 120 that a landing allows, on a machine as fast as this one.
+would need about 95 minutes of the 120 that a landing allows, on a machine as fast as that one.
+
+A second machine with 8 cores, about 1.7 times slower on the checkerboard, ran clean clones of
+8a7878f (the circuits of d51f2c0 with documents changed) and of fcd44bd one after the other, with
+no other simulation running. The clone of 8a7878f took 52 minutes 41 s, with 3,110 s of sign-off
+wall time, and summed 19,001.6 s over 603 runs. The clone of fcd44bd took 50 minutes 11 s and
+summed 18,870.4 s over 633 runs. On that machine the ratio is 100.7 %. The checkerboard took
+11,629.6 s against 11,921.1 s and the margins 1,736.9 s against 2,044.4 s, so there the spread
+between runs is larger than the array's cost. `ci_budget` stays open, because the three runs on
+the first machine were over 115 %.
 
 The transient decks of the macro use `.option klu` and a 2 ns step ceiling. The retention bench
 keeps a 0.4 ns ceiling, because at 2 ns its array current settled at 8.5 uA instead of 0.42 uA.
